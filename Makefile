@@ -1,0 +1,36 @@
+PYTHON ?= python3
+BENCHES := ac noise eye function offset loop startup replica
+CORNER ?= typical
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all sim test pytest signoff pattern table $(addprefix sim-,$(BENCHES))
+
+all: sim
+
+# every bench at one corner, then the table of results
+sim: $(addprefix sim-,$(BENCHES))
+	@$(MAKE) --no-print-directory table
+
+$(addprefix sim-,$(BENCHES)): sim-%:
+	signoff sim signoff/frontend.toml $* --corner $(CORNER) --samples 0
+
+table:
+	@for bench in $(BENCHES); do \
+	  table=build/signoff/frontend.sim.$$bench/spec/table.md; \
+	  if [ -f $$table ]; then cat $$table; else echo "$$bench: no table ($$table)"; exit 1; fi; \
+	done
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+# regenerates the committed PRBS7 source
+pattern:
+	$(PYTHON) -m kimtia.prbs benches/prbs7_data.inc

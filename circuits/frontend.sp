@@ -1,0 +1,32 @@
+* kimtiafrontend top level: wiring and estimated wire loads only
+
+* the offset loop is brought out at the OTA output and the sink gate so
+* that the loop bench can break it with a probe
+.subckt frontend_open VDD VSS IN IBIAS OUTP OUTN CTRL_OTA CTRL_SINK
+
+* signal path
+xtia VDD VSS IN tia_out tia
+xs2d VDD VSS tia_out ref OUTP OUTN s2d
+
+* replica reference
+xreplica VDD VSS replica_in replica_out tia_replica
+xreference VSS replica_out ref lowpass
+
+* offset cancellation
+xaverage VSS tia_out avg lowpass
+xota VDD VSS avg ref nbias CTRL_OTA dcoc_ota
+xsink VDD VSS IN CTRL_SINK pbias dcoc_sink
+xbias VDD VSS IBIAS nbias pbias bias
+
+* wire loads until the top level is drawn
+xwire_in IN VSS cparasitic c=10f
+xwire_rf IN tia_out cparasitic c=2f
+xwire_tia tia_out VSS cparasitic c=10f
+xwire_ref ref VSS cparasitic c=5f
+xwire_outp OUTP VSS cparasitic c=5f
+xwire_outn OUTN VSS cparasitic c=5f
+.ends frontend_open
+
+.subckt frontend VDD VSS IN IBIAS OUTP OUTN
+xcore VDD VSS IN IBIAS OUTP OUTN ctrl ctrl frontend_open
+.ends frontend

@@ -1,0 +1,19 @@
+.subckt s2d VDD VSS SIG REF OUTP OUTN
+
+* input pair
+xmsig OUTP SIG srcp VSS sg13_lv_nmos w=66u l=0.3u ng=12    ; 20 um2 for offset, l tracks the tia nmos
+xmref OUTN REF srcn VSS sg13_lv_nmos w=66u l=0.3u ng=12    ; twin of xmsig
+
+* loads
+xrloadp VDD OUTP VSS rppd w=6u l=8.15u b=0                 ; 400 ohm at wcs for gain 1.6, wide for matching
+xrloadn VDD OUTN VSS rppd w=6u l=8.15u b=0                 ; twin of xrloadp
+
+* tails
+xrtailp srcp VSS VSS rppd w=10u l=2.2u b=0                 ; 70 ohm, about 35 mv drop at slow_cold
+xrtailn srcn VSS VSS rppd w=10u l=2.2u b=0                 ; twin of xrtailp
+
+* r-c degeneration
+xrdegen srcp degen VSS rppd w=10u l=2.2u b=0               ; 70 ohm, keeps the boost modest at fast_cold
+xcdegen degen srcn cap_cmim w=20u l=20u                    ; 660 ff at wcs, zero just below the tia pole at slow_cold
+
+.ends s2d

@@ -1,0 +1,66 @@
+import numpy as np
+import pytest
+
+from kimtia import prbs
+
+
+def test_known_start():
+    # b[n] = b[n-7] ^ b[n-6] from all ones, worked by hand
+    expected = "1111111" "000000" "1" "0000011"
+    bits = "".join(str(bit) for bit in prbs.prbs7(len(expected)))
+    assert bits == expected
+
+
+def test_period_and_balance():
+    bits = prbs.prbs7(3 * prbs.PERIOD)
+    assert np.array_equal(bits[:prbs.PERIOD], bits[prbs.PERIOD:2 * prbs.PERIOD])
+    assert np.count_nonzero(bits[:prbs.PERIOD]) == 64
+    for shift in range(1, prbs.PERIOD):
+        assert not np.array_equal(bits[:prbs.PERIOD], np.roll(bits[:prbs.PERIOD], shift))
+
+
+def value_at(points, time):
+    times, values = zip(*points)
+    return np.interp(time, times, values)
+
+
+def test_zero_at_start_and_first_edge_later():
+    points = prbs.pwl_points(prbs.prbs7(prbs.PERIOD))
+    assert points[0] == (0.0, 0.0)
+    assert points[1][1] == 0.0
+    assert points[1][0] > 0.0
+    assert value_at(points, 0.0) == 0.0
+    assert value_at(points, prbs.START) == 0.0
+
+
+def test_levels_and_edges():
+    bits = prbs.prbs7(prbs.PERIOD)
+    points = prbs.pwl_points(bits)
+    middle = prbs.START + (np.arange(len(bits)) + 0.5) * prbs.UI
+    levels = value_at(points, middle)
+    expected = np.where(bits == 1, prbs.AMPLITUDE / 2, -prbs.AMPLITUDE / 2)
+    assert np.allclose(levels, expected, rtol=0, atol=1e-12)
+    rises = [b[0] - a[0] for a, b in zip(points[1:], points[2:]) if b[1] > a[1]]
+    assert np.allclose(rises, prbs.EDGE)
+
+
+def test_data_mean_within_one_bit_share():
+    bits = prbs.prbs7(prbs.PERIOD * prbs.PERIODS)
+    times, values = zip(*prbs.pwl_points(bits))
+    share = prbs.AMPLITUDE / 2 / prbs.PERIOD
+
+    # one PRBS7 period holds one more one than zeros
+    begin = prbs.START + prbs.PERIOD * prbs.UI
+    end = prbs.START + len(bits) * prbs.UI
+    grid = np.linspace(begin, end, 200001)
+    steady = np.trapezoid(np.interp(grid, times, values), grid) / (end - begin)
+    assert steady == pytest.approx(share, rel=1e-3)
+
+    grid = np.linspace(0.0, end, 400001)
+    whole = np.trapezoid(np.interp(grid, times, values), grid) / end
+    assert 0 < whole < 1.1 * share
+
+
+def test_committed_source_is_current():
+    with open("benches/prbs7_data.inc") as handle:
+        assert handle.read() == prbs.subcircuit()
