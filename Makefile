@@ -1,5 +1,5 @@
 PYTHON ?= python3
-BENCHES := ac noise eye function offset loop startup replica
+BENCHES := ac noise eye function offset loop startup replica range
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -26,6 +26,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
+	@echo "open items (signoff/pending):"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

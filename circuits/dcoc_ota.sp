@@ -11,7 +11,7 @@ xinavg OUT AVG tail VDD sg13_lv_pmos w=24u l=3u ng=2
 
 * cascoded mirror
 * The lv nmos has an early voltage of only 2 to 4 v even at long l, so the mirror is cascoded for gain.
-xcasbias casgate mirgate VSS rhigh w=0.5u l=30u b=0          ; self bias, about 0.1 v across at 0.5 ua
+xcasbias casgate mirgate VSS rhigh w=0.5u l=20u b=0          ; self bias, sets the low end of the output range near 0.2 v
 xcasref mirgate casgate mirsource VSS sg13_lv_nmos w=16u l=4u ng=1   ; wide, low vgs keeps the output range low
 xcasout OUT casgate outsource VSS sg13_lv_nmos w=16u l=4u ng=1
 xmirref mirsource mirgate VSS VSS sg13_lv_nmos w=6u l=12u ng=1       ; low gm against the pair, 72 um2 for offset
