@@ -1,0 +1,68 @@
+Design failures
+===============
+
+Each entry is a failure met while the first schematic was sized, with its
+cause and the fix that the circuits now carry.
+
+S2D gain too low at 10 um2 per device
+   With a 33 um by 0.3 um pair and 320 Ohm loads the S2D gain was 0.76 at
+   slow_cold. At VM the device runs at a gm/Id of only about 14, and the tail
+   degeneration costs another factor of 1.5. The pair was widened to 66 um
+   (20 um2), so the S2D draws 2.7 mA at typical instead of the 2.0 mA
+   budgeted, and the front end 4.9 mW against the 9 mW limit.
+
+S2D resistor mismatch over budget
+   The first load and tail resistors (2 by 2.55 um and 4 by 0.735 um) gave
+   2.1 mV of output offset sigma on their own, against 0.9 mV. The kit's
+   rppd has 1.5 % sheet mismatch for 1 um2 plus 10 nm of width and length
+   mismatch. Loads of 6 by 8.15 um and tails of 10 by 2.2 um bring it to
+   0.65 mV.
+
+Equaliser zero at the TIA pole did almost nothing
+   With the R-C zero at 1.8 GHz the chain bandwidth was 1.52 GHz against
+   1.57 GHz for the TIA alone, because the boost cannot exceed 1 + gm RT
+   (about 1.45) while the tails drop only 30 to 60 mV. The zero was moved
+   down to about 1.15 GHz (660 fF at wcs), which holds the chain at the
+   TIA's own bandwidth with 0.6 dB of peaking.
+
+S2D gate loads the TIA output
+   The 66 um pair puts 150 to 190 fF on the TIA output against the 30 fF
+   first assumed, so the whole front end reaches only 1.48 GHz at slow_cold.
+   It is not fixed in the first schematic. The margin to the 1.4 GHz limit
+   is 6 %, before the top-level routing is extracted.
+
+Averaging pole too low at slow_cold
+   The first low-pass (25 by 25 um cap_cmim) had its pole at 0.68 MHz at
+   slow_cold, because the rhigh end resistance puts the resistor at 169 kOhm
+   rather than 154 kOhm. A 24 by 24 um capacitor moves it to 0.74 MHz.
+
+OTA gain of 75
+   The lv NMOS has an Early voltage of only 2 to 7 V even at L of 8 to 20 um,
+   so the simple mirror limited the OTA gain. The mirror is cascoded with a
+   self-biased low-voltage cascode, which gives 330 to 530.
+
+Long-channel sink below the OTA range
+   With L of 2 um the sink gate at 20 uA fell to 0.235 V at fast_cold,
+   because the reverse short-channel effect lowers the threshold at long L.
+   The sink now uses L of 0.5 um.
+
+Sink gate margin at slow_hot
+   With a 24 um sink and 500 Ohm of degeneration the sink gate at zero
+   photocurrent sat only 21 mV above the OTA's low limit at slow_hot. The sink
+   was narrowed to 16 um, its degeneration cut to about 430 Ohm and the
+   cascode bias resistor shortened, which leaves at least 58 mV at every end
+   and corner. The OTA gain at slow_hot fell from 410 to 330 and the largest
+   offset there rose from 1.7 to 2.3 mV.
+
+PMOS source bias out of headroom
+   With a 4 um by 2 um PMOS the 20 uA source needed 0.86 V of source-gate
+   voltage at slow_cold, and the NMOS copy in the bias cell was almost out of
+   saturation. Both PMOS devices were widened to 10 um.
+
+Offset loop too fast with 12 pF
+   The crossover at fast_cold and 200 uA was 211 kHz. The integrator was
+   raised to about 15 pF (two 70 by 70 um cap_cmim), giving 146 kHz.
+
+Wider OTA mirror lost gain
+   A 12 um by 12 um mirror widened the output range but halved the gain and
+   doubled the residual at slow_hot. It was reverted to 6 um by 12 um.
