@@ -2,7 +2,11 @@ Design failures
 ===============
 
 Each entry is a failure met while the first schematic was sized, with its
-cause and the fix that the circuits now carry.
+cause and the fix that the circuits now carry. The figures of the failing
+versions come from block testbenches run while sizing, which are not kept in
+the repository. Figures of the present circuits come from the project's own
+testbenches (``signoff run signoff/frontend.toml`` and the ``range``
+testbench, on commit a5e19ca).
 
 S2D gain too low at 10 um2 per device
    With a 33 um by 0.3 um pair and 320 Ohm loads the S2D gain was 0.76 at
