@@ -35,11 +35,11 @@ def read_waveform(path):
             fields = line.split()
             if not fields:
                 continue
+            if number == 1 and fields[0] == "time":
+                continue
             try:
                 values = [float(field) for field in fields]
             except ValueError:
-                if number == 1 and not rows:
-                    continue  # wr_vecnames header
                 raise WaveformError(f"{path}:{number}: not a number: {line.strip()!r}")
             if len(values) != 2:
                 raise WaveformError(f"{path}:{number}: expected time and value, got {len(values)} columns")

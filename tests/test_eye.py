@@ -95,7 +95,7 @@ def test_no_run_folder_fails(monkeypatch):
     assert eye.main(["run.dat"]) == 2
 
 
-@pytest.mark.parametrize("case", ["garbled_waveform.dat", "three_columns.dat", "one_sample.dat"])
+@pytest.mark.parametrize("case", ["garbled_waveform.dat", "garbled_header.dat", "three_columns.dat", "one_sample.dat"])
 def test_garbled_file_fails(case):
     with pytest.raises(eye.WaveformError):
         eye.read_waveform(f"tests/cases/{case}")
