@@ -35,8 +35,14 @@ set gate_lit = "$&gate"
 dc vdiff -6m 6m 20u
 let gain = -deriv(v(ota_out))
 let half = vecmax(gain) / 2
+let ota_low = -1
+let ota_high = -1
 meas dc ota_low find v(ota_out) when gain=$&half cross=last
 meas dc ota_high find v(ota_out) when gain=$&half cross=1
+if ota_low < 0 or ota_high < 0
+  echo "range: the ota output range was not found"
+  quit 1
+end
 let margin_low_mv = ($gate_dark - ota_low) * 1000
 let margin_high_mv = (ota_high - $gate_lit) * 1000
 let gain_peak = vecmax(gain)
