@@ -80,7 +80,8 @@ A second reading of the plan added the finding T1.
      - Until the top level is drawn, ``circuits/frontend.sp`` carries
        estimated route loads, including a coupling element across RF.
        Raising that element from 2 to 7 fF lowers the schematic bandwidth at
-       slow_cold from 1.48 to 1.44 GHz (``ac`` testbench), so little margin
+       slow_cold from 1.48 to 1.44 GHz (``ac`` testbench at slow_cold on a
+       copy of commit a5e19ca with only that element changed), so little margin
        is left for the drawn routes. When
        it is drawn, the front end is extracted as one cell with its top-level
        routing, and the transimpedance, bandwidth, noise, eye and model rows
