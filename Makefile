@@ -3,7 +3,7 @@ BENCHES := ac noise eye function offset loop startup replica range
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test pytest signoff pattern table $(addprefix sim-,$(BENCHES))
+.PHONY: all sim test pytest signoff pattern table layout layout-png $(addprefix sim-,$(BENCHES))
 
 all: sim
 
@@ -20,7 +20,7 @@ table:
 	  if [ -f $$table ]; then cat $$table; else echo "$$bench: no table ($$table)"; exit 1; fi; \
 	done
 
-test: pytest signoff
+test: pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -30,6 +30,23 @@ signoff:
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
+	done
+
+# drawn cells, one KLayout script a cell
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.py)))
+
+layout: $(addprefix build/gds/,$(addsuffix .gds,$(LAYOUTS)))
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p build/gds
+	$(KLAYOUT) -r $< -rd output=$@
+
+# regenerates the committed layout pictures
+layout-png: layout
+	@for cell in $(LAYOUTS); do \
+	  $(KLAYOUT) -r scripts/layout_png.py -rd gds=build/gds/$$cell.gds -rd png=doc/layout_$$cell.png || exit 1; \
 	done
 
 # regenerates the committed PRBS7 source
