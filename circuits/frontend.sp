@@ -19,9 +19,9 @@ xsink VDD VSS IN CTRL_SINK pbias dcoc_sink
 xbias VDD VSS IBIAS nbias pbias bias
 
 * wire loads until the top level is drawn
-xwire_in IN VSS cparasitic c=10f
-xwire_rf IN tia_out cparasitic c=2f
-xwire_tia tia_out VSS cparasitic c=10f
+xwire_in IN VSS cparasitic c=30f
+xwire_rf IN tia_out cparasitic c=7f
+xwire_tia tia_out VSS cparasitic c=30f
 xwire_ref ref VSS cparasitic c=5f
 xwire_outp OUTP VSS cparasitic c=5f
 xwire_outn OUTN VSS cparasitic c=5f
