@@ -22,8 +22,9 @@ set zmid = "$&zmid"
 noise v(outp, outn) iphoto dec 20 1k 2G
 setplot noise2
 let in_rms_ua = onoise_total / $zmid * 1e6
+let onoise_total_uv = onoise_total * 1e6
 echo "zt_ohm = $zmid"
-echo "onoise_total_uv = $&onoise_total"
+echo "onoise_total_uv = $&onoise_total_uv"
 echo "in_rms_ua = $&in_rms_ua"
 .endc
 .end
