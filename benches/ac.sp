@@ -19,6 +19,7 @@ set zt_least = 1e30
 set bw_least = 1e30
 set hp_most = 0
 set peaking_most = -1e30
+set peaking_hf_most = -1e30
 
 foreach mean 0 100u 200u
   alter iphoto dc = $mean
@@ -31,13 +32,15 @@ foreach mean 0 100u 200u
   let flow = -1
   let tiamid = -1
   let tiapeak = -1
+  let tiapeak_hf = -1
   meas ac zmid find zt at=100e6
   meas ac tiamid find tia at=100e6
   let corner = zmid / sqrt(2)
   meas ac fhigh when zt=$&corner fall=last
   meas ac flow when zt=$&corner rise=1
   meas ac tiapeak max tia from=1e6 to=20e9
-  if zmid < 0 or fhigh < 0 or flow < 0 or tiamid < 0 or tiapeak < 0
+  meas ac tiapeak_hf max tia from=100e6 to=20e9
+  if zmid < 0 or fhigh < 0 or flow < 0 or tiamid < 0 or tiapeak < 0 or tiapeak_hf < 0
     echo "ac: a measurement failed at mean $mean"
     quit 1
   end
@@ -46,7 +49,8 @@ foreach mean 0 100u 200u
   let bw_ghz = fhigh / 1e9
   let hp_khz = flow / 1e3
   let peaking_db = 20 * log10(tiapeak / tiamid)
-  echo "at $mean: zt_dbohm $&zt_dbohm bw_ghz $&bw_ghz hp_khz $&hp_khz tia_peaking_db $&peaking_db"
+  let peaking_hf_db = 20 * log10(tiapeak_hf / tiamid)
+  echo "at $mean: zt_dbohm $&zt_dbohm bw_ghz $&bw_ghz hp_khz $&hp_khz tia_peaking_db $&peaking_db tia_peaking_hf_db $&peaking_hf_db"
   if zt_dbohm < $zt_least
     set zt_least = "$&zt_dbohm"
   end
@@ -59,11 +63,15 @@ foreach mean 0 100u 200u
   if peaking_db > $peaking_most
     set peaking_most = "$&peaking_db"
   end
+  if peaking_hf_db > $peaking_hf_most
+    set peaking_hf_most = "$&peaking_hf_db"
+  end
 end
 
 echo "zt_dbohm = $zt_least"
 echo "bw_ghz = $bw_least"
 echo "hp_khz = $hp_most"
 echo "tia_peaking_db = $peaking_most"
+echo "tia_peaking_hf_db = $peaking_hf_most"
 .endc
 .end

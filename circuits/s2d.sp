@@ -14,6 +14,6 @@ xrtailn srcn VSS VSS rppd w=10u l=2.2u b=0                 ; twin of xrtailp
 
 * r-c degeneration
 xrdegen srcp degen VSS rppd w=10u l=2.2u b=0               ; 70 ohm, keeps the boost modest at fast_cold
-xcdegen degen srcn cap_cmim w=20u l=20u                    ; 660 ff at wcs, zero just below the tia pole at slow_cold
+xcdegen degen srcn cap_cmim w=26u l=26u                    ; 1.1 pf at wcs, zero well below the tia pole at slow_cold for 3 % more bandwidth
 
 .ends s2d
