@@ -70,3 +70,38 @@ Offset loop too fast with 12 pF
 Wider OTA mirror lost gain
    A 12 um by 12 um mirror widened the output range but halved the gain and
    doubled the residual at slow_hot. It was reverted to 6 um by 12 um.
+
+Bandwidth under the raised route estimates
+   With the route estimates in ``circuits/frontend.sp`` raised to 30 fF on
+   IN and on tia_out and 7 fF across RF, the first sizes gave 1.368 GHz at
+   slow_cold, under the specification's 1.4 GHz. The S2D gate and RF set the
+   pole, so the inverter width alone buys little. Each attempt below was run
+   with the ``ac`` testbench at slow_cold (``signoff sim`` on copies of
+   commit a032938 with only the listed sizes changed).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Bandwidth at slow_cold
+        - Transimpedance at slow_cold
+      * - 1.25 times the inverter width, RF 3.06 um long (about 0.85 kOhm)
+        - 1.521 GHz
+        - 62.0 dBOhm
+      * - 1.5 times the inverter width, RF 3.06 um long
+        - 1.545 GHz
+        - 62.3 dBOhm
+      * - 1.25 times the inverter width, RF 3.06 um long, 26 um square
+          degeneration capacitor
+        - 1.569 GHz
+        - 62.1 dBOhm
+      * - 1.25 times the inverter width, RF 2.9 um long, 26 um square
+          degeneration capacitor
+        - 1.602 GHz
+        - 61.6 dBOhm
+
+   The last attempt is the present design. It leaves 7 % above the 1.5 GHz
+   that the drawn core must keep, and at least 61.5 dBOhm at every corner. The
+   replica follows the new inverter at half width with two of the new RF
+   units. The wider inverter raises the power to 5.28 mW at typical and
+   10.97 mW at fast_cold.
