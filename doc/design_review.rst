@@ -4,7 +4,9 @@ Design review
 The architecture was reviewed before any circuit was drawn, by reading and
 hand calculation only. Each finding below has a failing case, the fix that the
 design carries and the testbench or run that covers it in this repository.
-A second reading of the plan added the finding T1.
+A second reading of the plan added the finding T1. The first schematic was
+then read cell by cell (F1 to F3), and the plan for the layout, the model and
+the error budget was read by itself (L1 to L4).
 
 .. list-table::
    :header-rows: 1
@@ -88,3 +90,66 @@ A second reading of the plan added the finding T1.
        run on that netlist.
      - Not built yet: the top-level extraction is listed in
        ``signoff/pending``.
+   * - F1
+     - The first schematic gave 1.48 GHz at slow_cold. With the route
+       estimates raised to 30 fF on IN and on tia_out and 7 fF across RF it
+       gave 1.368 GHz, under 1.4 GHz, before any cell was drawn.
+     - serious
+     - The estimates stay raised in ``circuits/frontend.sp`` until the top
+       level is drawn. The inverter is 1.25 times wider, RF is cut to about
+       0.82 kOhm and the S2D degeneration capacitor is 26 um square, which
+       gives 1.602 GHz and 61.6 dBOhm at slow_cold on the schematic. A
+       ``[[goal]]`` in ``signoff/frontend.toml`` holds the lowest corner at
+       1.5 GHz. The attempts are in ``doc/failures.rst``.
+     - ``ac`` at every corner and the bandwidth goal of
+       ``signoff run signoff/frontend.toml``, with the core extracted.
+   * - F2
+     - Power spreads over the corners, because the inverter and the S2D are
+       biased by VM alone: 1.62 mW at slow_cold, 5.28 mW at typical and
+       10.97 mW at fast_cold after the resize of F1 (``eye`` testbench on
+       commit 72f102d). Only typical is limited.
+     - moderate
+     - None in the circuit. A per-channel regulator is later work. Power is
+       given at every corner in the README.
+     - ``power`` (typical) and ``power_mw`` of ``eye`` at every corner.
+   * - F3
+     - At slow_cold the highest point of the TIA output between 1 MHz and
+       20 GHz is the offset loop's bump near 1 MHz, so the peaking row says
+       nothing about the TIA pole there.
+     - minor
+     - The row is kept, and ``ac`` prints ``tia_peaking_hf_db``, the peaking
+       above 100 MHz, beside it.
+     - ``tia_peaking_hf_db`` of ``ac`` at every corner.
+   * - L1
+     - A test that asked 6.02 dB for twice the noise would pass a budget
+       that prints 20 log10 of an optical power, and reading the eye over
+       the full swing as ISI gives 1 - ISI = 0.01.
+     - serious
+     - The budget prints 10 log10 of OMA over 1 mW, with
+       ISI = 1 - eye / (40 uA x Zt0).
+     - ``tests/test_budget.py``: 3.01 dB for twice the noise and for half
+       the eye, -22.4 dBm for 0.41 uA of noise alone.
+   * - L2
+     - A core held to 1.5 GHz before routing would leave the routed top near
+       1.39 GHz, and a sink configuration held to noise would not see its
+       drains loading IN.
+     - serious
+     - The 1.5 GHz goal holds with the raised route estimates in place, and
+       ``signoff/dcoc_sink.toml`` holds the bandwidth row.
+     - The bandwidth goal of ``signoff/frontend.toml`` and
+       ``signoff run signoff/dcoc_sink.toml``.
+   * - L3
+     - A top cell drawn under another name than frontend would be extracted
+       but simulated nowhere, because every testbench instantiates frontend.
+     - serious
+     - The top cell is to be named frontend and listed with its layout in
+       ``signoff/frontend.toml``. frontend_top names only its configuration.
+     - Not built yet: the top level is listed in ``signoff/pending``.
+   * - L4
+     - One pole from the TIA and one from the S2D give 1.30 GHz where the
+       chained blocks give 1.47 GHz, and missing routing in the block runs
+       cancels part of that error.
+     - minor
+     - The two model poles are to be fitted to the combined tia and s2d
+       response, with the error printed unsigned and the fit error beside it.
+     - Not built yet: the model is listed in ``signoff/pending``.
