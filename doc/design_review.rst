@@ -153,3 +153,29 @@ the error budget was read by itself (L1 to L4).
      - The two model poles are to be fitted to the combined tia and s2d
        response, with the error printed unsigned and the fit error beside it.
      - Not built yet: the model is listed in ``signoff/pending``.
+
+Planted faults
+--------------
+
+Each planted fault is a patch that ``signoff`` applies to a copy of the
+project, with first lines that say it is a deliberate test bug.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - ``rf_length`` in ``signoff/tia.toml``
+     - The tia's feedback resistor is drawn 3.6 um long, its length before
+       the resize of F1, while the schematic has 2.9 um.
+     - ``lvs`` of ``signoff run signoff/tia.toml``, which reports the
+       resistor length of XRF against the schematic.
+
+A slip that only the extracted bandwidth would see was tried first and
+dropped, because no realistic one is caught at every corner. IN drawn on
+metal2 over the whole OUT bus adds 0.6 fF across RF and moves the bandwidth
+from 1.592 to 1.586 GHz at slow_cold. Even 20 fF more across RF leaves
+2.50 GHz at fast_cold (``ac`` testbench of ``signoff/tia.toml`` on scratch
+copies of the drawn tia).

@@ -105,3 +105,37 @@ Bandwidth under the raised route estimates
    replica follows the new inverter at half width with two of the new RF
    units. The wider inverter raises the power to 5.28 mW at typical and
    10.97 mW at fast_cold.
+
+TIA tie implants too close
+   The first tia drawing had its p-tap columns' pSD 0.15 um from the tie
+   row's pSD, where the kit's deck asks 0.31 um (pSD.b). A pSD bridge now
+   joins each column to the row.
+
+Replica resistor units too close
+   The two RF units of the replica at 1.6 um apart broke EXTB.b, EXTB.c,
+   Sal.b and pSD.b. They are now 1.9 um apart.
+
+Resistor vias left behind a changed length
+   With the via coordinates of the tia fixed, a changed RF length moved the
+   resistor's far end away from its via, and the extraction of the cell
+   stalled. Both TIA scripts now take the resistor ends from the placed
+   PCell, so the IN wiring follows the length.
+
+S2D layout cost 5 % of bandwidth
+   The first S2D drawing gave 1.521 GHz at slow_cold, against 1.602 GHz on
+   the schematic (``ac`` testbench of ``signoff/s2d.toml``). About 2 % comes
+   from the devices, because the extraction gives each finger its own
+   single-finger device and the model then adds more fringe capacitance
+   than for one 12-finger device. The rest was wiring. The SIG and REF buses
+   and the OUTP and OUTN buses were moved 2 um apart and the source drops
+   taken to Metal4, which gives 1.534 GHz with the S2D alone extracted.
+
+S2D tie and via rules
+   The right substrate tie of the S2D, placed from the cell edge, came
+   0.1 um from the dummy (M1.b), and a 1 by 2 Metal2 to Metal4 via stack left
+   a Metal3 pad under the 0.144 um2 minimum (M3.d). The tie is now placed
+   from the end of the row and the stack is 2 by 2.
+
+Noise testbench printed volts under a microvolt name
+   ``onoise_total_uv`` of the ``noise`` testbench was printed in V. It is
+   now printed in uV, which the error budget reads. No row used it.
