@@ -1,5 +1,5 @@
 PYTHON ?= python3
-BENCHES := ac noise eye function offset loop startup replica range
+BENCHES := ac noise eye function offset loop startup replica range budget
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -11,7 +11,7 @@ all: sim
 sim: $(addprefix sim-,$(BENCHES))
 	@$(MAKE) --no-print-directory table
 
-$(addprefix sim-,$(BENCHES)): sim-%:
+$(addprefix sim-,$(BENCHES)): sim-%: layout
 	signoff sim signoff/frontend.toml $* --corner $(CORNER) --samples 0
 
 table:

@@ -10,8 +10,9 @@ of margin at each end on every corner.
 
 The figures below come from the ``range`` testbench, run as
 ``signoff sim signoff/frontend.toml range --corner CORNER --samples 0`` on
-commit a5e19ca, on the schematic. The sink gate voltages are taken in the
-whole front end at its operating point.
+commit cce7831, with the core cells extracted and the other cells schematic.
+The sink gate voltages are taken in the whole front end at its operating
+point.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +32,7 @@ whole front end at its operating point.
      - 98
      - 187
    * - slow_cold
-     - 0.373
+     - 0.372
      - 0.650
      - 0.191 to 0.721
      - 527
@@ -42,7 +43,7 @@ whole front end at its operating point.
      - 0.635
      - 0.243 to 0.693
      - 329
-     - 60
+     - 59
      - 58
    * - fast_cold
      - 0.277

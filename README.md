@@ -40,44 +40,96 @@ loads of the top level.
 
 ## Results
 
-All figures come from the schematic, with estimated wire loads, in the run
-`signoff run signoff/frontend.toml` on commit a5e19ca. No cell is drawn yet,
-so nothing here is from an extracted layout or from the model. The worst
-corner is given for each row, and the other corners are in
-`build/signoff/frontend/spec/values.csv` after a run.
+The figures below come from `signoff run signoff/frontend.toml` on commit
+cce7831. In that run the four core cells (tia, tia_replica, dcoc_sink and s2d)
+are drawn and simulated as their capacitance-only extraction, while lowpass,
+dcoc_ota and bias are still schematics and `circuits/frontend.sp` still
+carries the estimated top-level route loads (30 fF on IN and on tia_out, 7 fF
+across RF, 5 fF on ref, OUTP and OUTN). `signoff` labels such a run
+"schematic", because not every cell has a layout. The column Source says
+"core extracted" for it. No figure here comes from the model, which is not
+built yet.
 
-| Row | Limit | Worst | Corner | Source |
-|---|---|---|---|---|
-| transimpedance | at least 60 dBOhm | 63.2 dBOhm | slow_cold | schematic |
-| bandwidth | at least 1.4 GHz | 1.48 GHz | slow_cold | schematic |
-| noise at a 200 uA mean | at most 1.2 uA | 0.41 uA | slow_hot | schematic |
-| eye, 40 uA peak-to-peak | at least 25 mV | 57.4 mV | slow_cold | schematic |
-| offset, 0 to 200 uA | at most 15 mV | 2.3 mV | slow_hot | schematic |
-| offset, 30 mismatch samples | at most 15 mV | 7.6 mV | slow_cold, sample 20 | schematic |
-| loop phase margin | at least 60 deg | 75.7 deg | slow_cold | schematic |
-| power | at most 9 mW | 4.9 mW | typical | schematic |
-| function (decision errors) | 0 | 0 | every corner | schematic |
-| TIA peaking | at most 2 dB | 0.90 dB | fast_cold | schematic |
-| replica peaking | at most 2 dB | 0.0 dB | every corner | schematic |
-| start-up and settling | at most 100 us | 21.2 us | slow_cold | schematic |
-| high-pass corner (stretch) | at most 200 kHz | 146 kHz | fast_cold | schematic |
-| model agreement | at most 15 % | not measured | | model not built |
-| sensitivity (stretch) | at most -18 dBm | not measured | | budget not built |
+| Row | Limit | typical | slow_cold | slow_hot | fast_cold | Source |
+|---|---|---|---|---|---|---|
+| transimpedance (dBOhm) | at least 60 | 63.43 | 61.53 | 61.80 | 63.55 | core extracted |
+| bandwidth (GHz) | at least 1.4 | 2.194 | 1.523 | 1.606 | 2.700 | core extracted |
+| noise at a 200 uA mean (uA) | at most 1.2 | | | 0.457 | | core extracted |
+| eye, 40 uA peak-to-peak (mV) | at least 25 | 59.2 | 47.2 | 48.9 | 60.0 | core extracted |
+| offset, 0 to 200 uA (mV) | at most 15 | 1.48 | 1.25 | 2.30 | 1.24 | core extracted |
+| offset, 30 mismatch samples (mV) | at most 15 | | 6.38 (sample 16) | | | core extracted |
+| loop phase margin (deg) | at least 60 | 79.9 | 78.2 | 83.0 | 79.5 | core extracted |
+| power (mW) | at most 9 at typical | 5.28 | 1.62 | 2.50 | 10.97 | core extracted |
+| function (decision errors) | 0 | 0 | 0 | 0 | 0 | core extracted |
+| TIA peaking (dB) | at most 2 | 0.50 | 0.35 | 0.32 | 0.74 | core extracted |
+| TIA peaking above 100 MHz (dB) | none | 0.24 | 0.34 | 0.32 | 0.07 | core extracted |
+| replica peaking (dB) | at most 2 | 0.0 | 0.0 | 0.0 | 0.0 | core extracted |
+| start-up and settling (us) | at most 100 | 16.9 | 23.7 | 19.7 | 12.3 | core extracted |
+| high-pass corner, stretch (kHz) | at most 200 | 94.7 | 82.5 | 62.1 | 123.5 | core extracted |
+| sensitivity, stretch (dBm OMA) | at most -18 | -21.08 | -21.09 | -19.94 | -21.43 | core extracted, error budget |
+| model agreement (%) | at most 15 | | | | | model not built |
 
-The rows that the specification holds after extraction are met on the
-schematic only. The layouts, the model, the error budget, the planted faults
-and the datasheet are not built yet, and each is listed in `signoff/pending`,
-which every run prints.
+The power row is limited at typical only. Power spreads over the corners
+because the inverter and the S2D are biased by VM alone, and the wider
+inverter that bandwidth needed raised fast_cold from 10.0 mW to 10.97 mW and
+typical from 4.9 to 5.28 mW (the `eye` testbench before and after the resize
+on commit 72f102d). The TIA peaking row takes the highest point between
+1 MHz and 20 GHz, which at typical and fast_cold is the offset loop's bump
+near 1 MHz. The peaking above 100 MHz is the TIA's own.
+
+The mismatch row is judged on the same netlist as the other rows, in which
+the S2D pair is extracted finger by finger. The schematic alone gives 7.64 mV
+in its worst sample (`signoff sim signoff/frontend.toml offset --corner
+slow_cold --schematic` on commit cce7831). The sensitivity row uses each
+corner's own residual offset. With the largest mismatch offset (6.38 mV) in
+place of it, the error budget gives -17.83 dBm at slow_cold and -17.75 dBm
+at slow_hot (`python3 -m kimtia.budget --figures FILE --offset-mv 6.375` on
+the budget testbench's `budget.txt` of the same run).
+
+The bandwidth goal of `signoff/frontend.toml` holds the lowest corner at
+1.5 GHz with the route estimates in place, and the run passes it at 1.523 GHz.
+The same run ends in SIGNOFF OPEN, because the model agreement row has no
+model yet.
+
+## Drawn cells
+
+Each drawn cell is a KLayout script in `layout/` that places the kit's PCells
+and draws its wires, ties and pins by coordinates. Each has its own
+configuration of kind analog, `signoff/CELL.toml`, which runs the kit's DRC,
+LVS and a capacitance-only extraction, and holds the front-end testbench to
+one row with that cell extracted and the other cells schematic. The figures
+come from `signoff run signoff/CELL.toml` on commit cce7831.
+
+| Cell | DRC | LVS | Wiring | Row with the cell extracted | Picture |
+|---|---|---|---|---|---|
+| tia | no violation | 3 devices, 4 ports match | 23.6 fF | bandwidth, 1.592 GHz at slow_cold | `doc/layout_tia.png` |
+| tia_replica | no violation | 4 devices, 4 ports match | 15.7 fF | replica peaking, 0 dB | `doc/layout_tia_replica.png` |
+| dcoc_sink | no violation | 3 devices, 5 ports match | 10.2 fF | bandwidth, 1.600 GHz at slow_cold | `doc/layout_dcoc_sink.png` |
+| s2d | no violation | 8 devices, 6 ports match | 98.2 fF | eye, 47.2 mV at slow_cold | `doc/layout_s2d.png` |
+
+Each of these configurations ends in SIGNOFF OPEN. DRC, LVS and extraction
+pass, and the row is met at every corner, but `signoff` holds a row open while
+any cell of its testbench has no layout in the configuration, and lowpass,
+dcoc_ota and bias are not drawn yet. Each such row stands in
+`signoff/pending` with its figure.
+
+The planted layout fault `rf_length` in `signoff/tia.toml` draws the tia's
+feedback resistor 3.6 um long against the schematic's 2.9 um, and LVS
+catches it.
 
 ## Set-up
 
-The project runs on a machine with ngspice, the IHP SG13G2 kit under
-`$PDK_ROOT` and the `signoff` command installed. `signoff` is the project's
-sign-off tool and is needed for every simulation. Set up with:
+The project runs on a machine with ngspice, KLayout, Magic, Netgen, the IHP
+SG13G2 kit under `$PDK_ROOT` and the `signoff` command installed. `signoff` is
+the project's sign-off tool and is needed for every simulation, DRC, LVS and
+extraction. The error budget needs scipy, which the testbenches' `python3`
+must import. Set up with:
 
 ```
 export PDK_ROOT=/opt/pdk
-python3 -m pip install -r requirements.txt
+python3 -m venv build/venv
+build/venv/bin/pip install -r requirements.txt
+export PATH=$PWD/build/venv/bin:$PATH
 ```
 
 ## Use
@@ -85,7 +137,9 @@ python3 -m pip install -r requirements.txt
 | Command | What it does |
 |---|---|
 | `make sim` | every testbench at the typical corner through `signoff sim`, then the table of results (`CORNER=slow_cold` for another corner) |
-| `make test` | the Python tests, then `signoff run` on each configuration in `signoff/` |
+| `make test` | the Python tests, the layouts, then `signoff run` on each configuration in `signoff/` |
+| `make layout` | builds `build/gds/CELL.gds` from each script in `layout/` |
+| `make layout-png` | regenerates the layout pictures `doc/layout_CELL.png` |
 | `make pattern` | regenerates the PRBS7 source `benches/prbs7_data.inc` |
 
 `make test` is the test command that CI runs. The last line of `signoff run`
@@ -101,8 +155,8 @@ capacitance, and each output carries the sampler's 100 fF.
 
 | Testbench | What it runs | Figures |
 |---|---|---|
-| `ac` | AC at means of 0, 100 and 200 uA | zt_dbohm (100 MHz), bw_ghz, hp_khz, tia_peaking_db |
-| `noise` | .noise at 200 uA, 1 kHz to 2 GHz, over the mid-band transimpedance | in_rms_ua |
+| `ac` | AC at means of 0, 100 and 200 uA | zt_dbohm (100 MHz), bw_ghz, hp_khz, tia_peaking_db, tia_peaking_hf_db (above 100 MHz) |
+| `noise` | .noise at 200 uA, 1 kHz to 2 GHz, over the mid-band transimpedance | in_rms_ua, onoise_total_uv, zt_ohm |
 | `eye` | PRBS7 on a 100 uA mean, one settling period and two judged ones | eye_mv, errors, power_mw, op_offset_mv |
 | `function` | the same pattern on 20 and 180 uA means | errors, eye_min_mv, op_offset_mv_20u, op_offset_mv_180u |
 | `offset` | operating points from 0 to 200 uA in 25 uA steps | offset_mv |
@@ -110,14 +164,26 @@ capacitance, and each output carries the sampler's 100 fF.
 | `startup` | 1 us supply ramp at 0 and 200 uA, mean steps from 0 to 200 uA and back | settle_us |
 | `replica` | AC current into the replica input, lowpass load | peaking_db |
 | `range` | sink gate in the front end against the OTA output range | see `doc/sink_range.rst` |
+| `budget` | command testbench: the `noise`, `eye` and `offset` decks at one corner, into the error budget | sensitivity_dbm, noise_uv, zt_ohm, eye_mv, isi, offset_mv, oma_uw |
 
 The eye measurement (`kimtia/eye.py`) folds the differential output at one
 unit interval, picks the sampling phase with the widest opening and counts
 decisions at 0 V that differ from the sent bits. The PRBS7 pattern comes from
 `kimtia/prbs.py`.
 
+The error budget (`kimtia/budget.py`) solves
+0.5 [Q((s - Vos)/sigma) + Q((s + Vos)/sigma)] = 1e-12 for the OMA, with
+s = OMA x Zt0 x (1 - ISI)/2, sigma the output rms noise, Vos the largest
+residual output offset over the mean range and ISI = 1 - eye / (40 uA x Zt0).
+OMA is optical power at 1 A/W and is printed as 10 log10 of OMA over 1 mW.
+The `budget` testbench (`kimtia/budget_bench.py`) runs the `noise`, `eye` and
+`offset` decks with the corner's header and netlist, and
+`python3 -m kimtia.budget --figures FILE --offset-mv X` recomputes a corner at
+another offset.
+
 ## Documents
 
 - `doc/design_review.rst`: the findings of the design review and what covers each.
 - `doc/failures.rst`: design failures met while sizing, with cause and fix.
 - `doc/sink_range.rst`: sink gate voltage against the OTA output range at every corner.
+- `doc/layout_CELL.png`: the drawn cells, written by `scripts/layout_png.py` through `make layout-png`.
