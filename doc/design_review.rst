@@ -98,7 +98,8 @@ the error budget was read by itself (L1 to L4).
      - The estimates stay raised in ``circuits/frontend.sp`` until the top
        level is drawn. The inverter is 1.25 times wider, RF is cut to about
        0.82 kOhm and the S2D degeneration capacitor is 26 um square, which
-       gives 1.602 GHz and 61.6 dBOhm at slow_cold on the schematic. A
+       gives 1.602 GHz and 61.6 dBOhm at slow_cold on the schematic (``ac``
+       testbench on commit 72f102d). A
        ``[[goal]]`` in ``signoff/frontend.toml`` holds the lowest corner at
        1.5 GHz. The attempts are in ``doc/failures.rst``.
      - ``ac`` at every corner and the bandwidth goal of
@@ -178,4 +179,5 @@ dropped, because no realistic one is caught at every corner. IN drawn on
 metal2 over the whole OUT bus adds 0.6 fF across RF and moves the bandwidth
 from 1.592 to 1.586 GHz at slow_cold. Even 20 fF more across RF leaves
 2.50 GHz at fast_cold (``ac`` testbench of ``signoff/tia.toml`` on scratch
-copies of the drawn tia).
+copies of commit 1853264 with the tia extracted and the other cells
+schematic).

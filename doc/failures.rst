@@ -104,7 +104,7 @@ Bandwidth under the raised route estimates
    that the drawn core must keep, and at least 61.5 dBOhm at every corner. The
    replica follows the new inverter at half width with two of the new RF
    units. The wider inverter raises the power to 5.28 mW at typical and
-   10.97 mW at fast_cold.
+   10.97 mW at fast_cold (``eye`` testbench on commit 72f102d).
 
 TIA tie implants too close
    The first tia drawing had its p-tap columns' pSD 0.15 um from the tie
@@ -123,12 +123,14 @@ Resistor vias left behind a changed length
 
 S2D layout cost 5 % of bandwidth
    The first S2D drawing gave 1.521 GHz at slow_cold, against 1.602 GHz on
-   the schematic (``ac`` testbench of ``signoff/s2d.toml``). About 2 % comes
+   the schematic (``ac`` testbench of ``signoff/s2d.toml`` while drawing,
+   before commit b624d04). About 2 % comes
    from the devices, because the extraction gives each finger its own
    single-finger device and the model then adds more fringe capacitance
    than for one 12-finger device. The rest was wiring. The SIG and REF buses
    and the OUTP and OUTN buses were moved 2 um apart and the source drops
-   taken to Metal4, which gives 1.534 GHz with the S2D alone extracted.
+   taken to Metal4, which gives 1.534 GHz with the S2D alone extracted
+   (the same testbench on commit b624d04).
 
 S2D tie and via rules
    The right substrate tie of the S2D, placed from the cell edge, came

@@ -98,7 +98,7 @@ and draws its wires, ties and pins by coordinates. Each has its own
 configuration of kind analog, `signoff/CELL.toml`, which runs the kit's DRC,
 LVS and a capacitance-only extraction, and holds the front-end testbench to
 one row with that cell extracted and the other cells schematic. The figures
-come from `signoff run signoff/CELL.toml` on commit cce7831.
+come from `signoff run signoff/CELL.toml` in a `.ci/run` of commit b910ede.
 
 | Cell | DRC | LVS | Wiring | Row with the cell extracted | Picture |
 |---|---|---|---|---|---|
