@@ -20,12 +20,14 @@ set bw_least = 1e30
 set hp_most = 0
 set peaking_most = -1e30
 set peaking_hf_most = -1e30
+set wr_singlescale
+set wr_vecnames
 
 foreach mean 0 100u 200u
   alter iphoto dc = $mean
   ac dec 40 100 20G
   let zt = mag(v(outp) - v(outn))
-  let tia = mag(v(xfe.xcore.tia_out))
+  let tia = mag(v(xfe.tia_out))
 
   let zmid = -1
   let fhigh = -1
@@ -44,6 +46,8 @@ foreach mean 0 100u 200u
     echo "ac: a measurement failed at mean $mean"
     quit 1
   end
+
+  wrdata zt_$mean zt tia
 
   let zt_dbohm = 20 * log10(zmid)
   let bw_ghz = fhigh / 1e9

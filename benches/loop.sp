@@ -20,6 +20,8 @@ vprobe CTRL_SINK CTRL_OTA dc 0 ac 1
 .control
 set pm_least = 1e30
 set crossover_most = 0
+set wr_singlescale
+set wr_vecnames
 
 foreach mean 0 100u 200u
   alter iphoto dc = $mean
@@ -27,6 +29,8 @@ foreach mean 0 100u 200u
   let ratio = -v(ctrl_ota) / v(ctrl_sink)
   let gain = mag(ratio)
   let phase = 180 / pi * cph(ratio)
+
+  wrdata loop_$mean gain phase
 
   let fcross = -1
   meas ac fcross when gain=1 fall=1

@@ -19,12 +19,14 @@ ac lin 1 100e6 100e6
 let zmid = mag(v(outp) - v(outn))
 set zmid = "$&zmid"
 
-noise v(outp, outn) iphoto dec 20 1k 2G
+* one point a summary keeps each device's integrated noise for the groups
+noise v(outp, outn) iphoto dec 20 1k 2G 1
 setplot noise2
 let in_rms_ua = onoise_total / $zmid * 1e6
 let onoise_total_uv = onoise_total * 1e6
 echo "zt_ohm = $zmid"
 echo "onoise_total_uv = $&onoise_total_uv"
 echo "in_rms_ua = $&in_rms_ua"
+print all > contributions.txt
 .endc
 .end

@@ -18,6 +18,8 @@ csamplen OUTN 0 100f
 .control
 save v(outp) v(outn) v(vdd)
 set settle_most = 0
+set wr_singlescale
+set wr_vecnames
 
 * dark: power-up at 0 uA, step to 200 uA at 110 us, back to 0 at 220 us
 * lit: power-up at 200 uA
@@ -33,6 +35,7 @@ foreach light 0 200u
   let starts = vector(3) * 110u
   let ends = starts + 109.9u
   let vdiff = abs(v(outp) - v(outn))
+  wrdata startup_$light vdiff v(vdd)
   let v95 = 0.95 * v(vdd)[length(v(vdd)) - 1]
   meas tran supply_up when v(vdd)=$&v95 rise=1
   let starts[0] = supply_up
