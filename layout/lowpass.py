@@ -1,0 +1,79 @@
+import pya
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+top = layout.create_cell("lowpass")
+
+METAL1 = layout.layer(8, 0)
+METAL1_PIN = layout.layer(8, 2)
+METAL2 = layout.layer(10, 0)
+METAL2_PIN = layout.layer(10, 2)
+TOPMETAL1 = layout.layer(126, 0)
+
+
+def rect(layer, x1, y1, x2, y2):
+    top.shapes(layer).insert(pya.DBox(x1, y1, x2, y2))
+
+
+def place(name, params, x, y, rotation=0):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    trans = pya.DCplxTrans(1, rotation, False, x, y)
+    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+    return cell, trans
+
+
+def boxes(device, layer):
+    cell, trans = device
+    found = {shape.dbbox().transformed(trans) for shape in cell.shapes(layer).each()}
+    return sorted(found, key=lambda box: (box.left, box.bottom))
+
+
+def stack(top_layer, x, y):
+    place("via_stack", {"b_layer": "Metal1", "t_layer": top_layer,
+                        "vn_columns": 2, "vn_rows": 2,
+                        "vt1_columns": 2, "vt1_rows": 2}, x, y)
+
+
+def pin(pin_layer, name, x1, y1, x2, y2):
+    rect(pin_layer, x1, y1, x2, y2)
+    top.shapes(pin_layer).insert(pya.DText(name, (x1 + x2) / 2, (y1 + y2) / 2))
+
+
+WIDTH = 55.8
+RAIL = 1.2
+CAP = 24.0
+CAP_LEFT = WIDTH - 3.35 - CAP
+CAP_BOTTOM = 1.8
+RES_Y = CAP_BOTTOM + CAP + 1.3
+
+# vss rail over a substrate tie row
+place("ptap1", {"w": f"{WIDTH - 0.4:.2f}u", "l": "0.78u"}, 0.2, 0.21)
+rect(METAL1, 0, 0, WIDTH, RAIL)
+
+# resistor along the top, in at the left end
+res = place("rhigh", {"w": "0.5u", "l": "52u", "b": "0"}, 1.9, RES_Y, rotation=270)
+in_head, out_head = boxes(res, METAL1)[0], boxes(res, METAL1)[-1]
+wire_y = in_head.center().y
+rect(METAL1, 0.15, wire_y - 0.15, in_head.right, wire_y + 0.15)
+stack("Metal2", 0.5, wire_y)
+rect(METAL2, 0, wire_y - 0.5, 1.0, wire_y + 0.5)
+rect(METAL1, out_head.left, wire_y - 0.15, WIDTH - 0.15, wire_y + 0.15)
+stack("Metal2", WIDTH - 0.5, wire_y)
+
+# capacitor under the resistor's out end, bottom plate to the rail
+place("cmim", {"w": f"{CAP}u", "l": f"{CAP}u"}, CAP_LEFT, CAP_BOTTOM)
+stack("Metal5", CAP_LEFT + 2.0, RAIL - 0.05)
+
+# top plate out through a stack beside the capacitor
+plate_x = CAP_LEFT + CAP + 2.2
+plate_y = wire_y - 5.0
+stack("TopMetal1", plate_x, plate_y)
+rect(TOPMETAL1, CAP_LEFT + CAP - 0.6, plate_y - 1.05, plate_x + 1.05, plate_y + 1.05)
+rect(METAL2, plate_x - 0.35, plate_y - 0.3, WIDTH, wire_y + 0.5)
+
+# ports
+pin(METAL2_PIN, "IN", 0, wire_y - 0.5, 1.0, wire_y + 0.5)
+pin(METAL2_PIN, "OUT", WIDTH - 1.0, wire_y - 0.5, WIDTH, wire_y + 0.5)
+pin(METAL1_PIN, "VSS", 0, 0, 2.0, RAIL)
+
+layout.write(output)
