@@ -39,34 +39,43 @@ def pin(pin_layer, name, x1, y1, x2, y2):
     top.shapes(pin_layer).insert(pya.DText(name, (x1 + x2) / 2, (y1 + y2) / 2))
 
 
-WIDTH = 55.8
+WIDTH = 31.0
 RAIL = 1.2
 CAP = 24.0
 CAP_LEFT = WIDTH - 3.35 - CAP
 CAP_BOTTOM = 1.8
-RES_Y = CAP_BOTTOM + CAP + 1.3
+RES_Y = CAP_BOTTOM + CAP + 2.8
+FOLD = 1.5
 
 # vss rail over a substrate tie row
 place("ptap1", {"w": f"{WIDTH - 0.4:.2f}u", "l": "0.78u"}, 0.2, 0.21)
 rect(METAL1, 0, 0, WIDTH, RAIL)
 
-# resistor along the top, in at the left end
-res = place("rhigh", {"w": "0.5u", "l": "52u", "b": "0"}, 1.9, RES_Y, rotation=270)
-in_head, out_head = boxes(res, METAL1)[0], boxes(res, METAL1)[-1]
+# resistor folded once over the capacitor, in at the upper left end
+# LVS merges the two halves back into the schematic's one 52 um resistor.
+upper = place("rhigh", {"w": "0.5u", "l": "26u", "b": "0"}, 1.9, RES_Y, rotation=270)
+lower = place("rhigh", {"w": "0.5u", "l": "26u", "b": "0"}, 1.9, RES_Y - FOLD, rotation=270)
+in_head, upper_end = boxes(upper, METAL1)[0], boxes(upper, METAL1)[-1]
+out_head, lower_end = boxes(lower, METAL1)[0], boxes(lower, METAL1)[-1]
+rect(METAL1, upper_end.left, lower_end.bottom, upper_end.right, upper_end.top)
 wire_y = in_head.center().y
 rect(METAL1, 0.15, wire_y - 0.15, in_head.right, wire_y + 0.15)
 stack("Metal2", 0.5, wire_y)
 rect(METAL2, 0, wire_y - 0.5, 1.0, wire_y + 0.5)
-rect(METAL1, out_head.left, wire_y - 0.15, WIDTH - 0.15, wire_y + 0.15)
-stack("Metal2", WIDTH - 0.5, wire_y)
 
-# capacitor under the resistor's out end, bottom plate to the rail
+# capacitor under the resistor, bottom plate to the rail
 place("cmim", {"w": f"{CAP}u", "l": f"{CAP}u"}, CAP_LEFT, CAP_BOTTOM)
 stack("Metal5", CAP_LEFT + 2.0, RAIL - 0.05)
 
-# top plate out through a stack beside the capacitor
+# the lower half's far end reaches the top plate on the left, out leaves on the right
+left_x = CAP_LEFT - 2.0
+plate_y = RES_Y - FOLD - 5.0
+rect(METAL1, out_head.left, plate_y, out_head.right, out_head.top)
+rect(METAL1, left_x - 0.35, plate_y - 0.3, out_head.right, plate_y + 0.3)
+stack("TopMetal1", left_x, plate_y)
+rect(TOPMETAL1, left_x - 1.05, plate_y - 1.05, CAP_LEFT + 0.6, plate_y + 1.05)
+
 plate_x = CAP_LEFT + CAP + 2.2
-plate_y = wire_y - 5.0
 stack("TopMetal1", plate_x, plate_y)
 rect(TOPMETAL1, CAP_LEFT + CAP - 0.6, plate_y - 1.05, plate_x + 1.05, plate_y + 1.05)
 rect(METAL2, plate_x - 0.35, plate_y - 0.3, WIDTH, wire_y + 0.5)
