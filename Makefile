@@ -43,6 +43,9 @@ build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
 	$(KLAYOUT) -r $< -rd output=$@
 
+# the top level places the drawn cells from their own GDS
+build/gds/frontend.gds: $(addprefix build/gds/,$(addsuffix .gds,$(filter-out frontend,$(LAYOUTS))))
+
 # regenerates the committed layout pictures
 layout-png: layout
 	@for cell in $(LAYOUTS); do \

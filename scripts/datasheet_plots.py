@@ -1,0 +1,121 @@
+# Generated-file writer: draws the datasheet's curves in doc/ from the run folders of
+# `signoff run signoff/frontend.toml`. Run as: python3 scripts/datasheet_plots.py [RUN] [DOC]
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from kimtia import prbs  # noqa: E402
+
+RUN = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/frontend/spec")
+DOC = Path(sys.argv[2] if len(sys.argv) > 2 else "doc")
+CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold")
+SIZE = (6.0, 3.6)
+
+
+def table(path):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    if not path.is_file():
+        sys.exit(f"datasheet plots: no {path}; run signoff first")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    data = np.loadtxt(lines[1:], ndmin=2)
+    if data.shape[1] != len(names) or len(data) < 2:
+        sys.exit(f"datasheet plots: {path} is not a table of {len(names)} columns")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def save(figure, name):
+    figure.tight_layout()
+    figure.savefig(DOC / name, dpi=100)
+    plt.close(figure)
+    print(f"wrote {DOC / name}")
+
+
+def transimpedance():
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in ("slow_cold", "typical", "fast_cold"):
+        curve = table(RUN / "ac" / corner / "zt_100u")
+        axes.semilogx(curve["frequency"], 20 * np.log10(curve["zt"]), label=corner)
+    axes.set_xlim(1e4, 2e10)
+    axes.set_ylim(30, 70)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("transimpedance (dBohm)")
+    axes.set_title("differential transimpedance at a 100 uA mean")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend()
+    save(figure, "plot_transimpedance.png")
+
+
+def eye():
+    wave = table(RUN / "eye" / "slow_cold" / "pattern.dat")
+    time, value = wave["time"], wave["vdiff"]
+    figure, axes = plt.subplots(figsize=SIZE)
+    start = prbs.START + prbs.PERIOD * prbs.UI
+    for first in np.arange(start, time[-1] - 2 * prbs.UI, prbs.UI):
+        window = (time >= first) & (time <= first + 2 * prbs.UI)
+        axes.plot((time[window] - first) * 1e12, value[window] * 1e3, color="tab:blue", alpha=0.15, linewidth=0.8)
+    axes.set_xlabel("time (ps)")
+    axes.set_ylabel("OUTP - OUTN (mV)")
+    axes.set_title("eye at slow_cold, 40 uA peak-to-peak on 100 uA")
+    axes.grid(True, alpha=0.3)
+    save(figure, "plot_eye_slow_cold.png")
+
+
+def loop():
+    figure, (gain_axes, phase_axes) = plt.subplots(2, 1, figsize=(6.0, 5.0), sharex=True)
+    for mean in ("0", "100u", "200u"):
+        curve = table(RUN / "loop" / "slow_cold" / f"loop_{mean}")
+        gain_axes.semilogx(curve["frequency"], 20 * np.log10(curve["gain"]), label=f"{mean}A" if mean != "0" else "0 A")
+        phase_axes.semilogx(curve["frequency"], curve["phase"])
+    gain_axes.axhline(0, color="black", linewidth=0.6)
+    gain_axes.set_ylabel("loop gain (dB)")
+    gain_axes.set_title("offset loop at slow_cold")
+    gain_axes.legend()
+    phase_axes.set_ylabel("phase (deg)")
+    phase_axes.set_xlabel("frequency (Hz)")
+    for axes in (gain_axes, phase_axes):
+        axes.grid(True, which="both", alpha=0.3)
+    save(figure, "plot_loop_slow_cold.png")
+
+
+def startup():
+    curve = table(RUN / "startup" / "slow_cold" / "startup_0")
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.plot(curve["time"] * 1e6, curve["vdiff"] * 1e3, label="|OUTP - OUTN|")
+    axes.plot(curve["time"] * 1e6, curve["v(vdd)"] * 1e3, label="VDD", alpha=0.6)
+    axes.axhline(15, color="black", linewidth=0.6, linestyle="--")
+    axes.set_yscale("symlog", linthresh=10)
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("mV")
+    axes.set_title("start-up at slow_cold, 0 uA, then 200 uA at 110 us and 0 uA at 220 us")
+    axes.grid(True, alpha=0.3)
+    axes.legend()
+    save(figure, "plot_startup_slow_cold.png")
+
+
+def supply():
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        curve = table(RUN / "psrr" / corner / "psrr.dat")
+        axes.semilogx(curve["frequency"], curve["gain_db"], label=corner)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("OUTP - OUTN over VDD (dB)")
+    axes.set_title("supply to differential output at a 100 uA mean")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend()
+    save(figure, "plot_supply.png")
+
+
+if __name__ == "__main__":
+    DOC.mkdir(exist_ok=True)
+    transimpedance()
+    eye()
+    loop()
+    startup()
+    supply()
