@@ -1,9 +1,9 @@
 PYTHON ?= python3
-BENCHES := ac noise eye function offset loop startup replica range budget
+BENCHES := ac noise eye function offset loop startup replica range budget model
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test pytest signoff pattern table layout layout-png $(addprefix sim-,$(BENCHES))
+.PHONY: all sim test pytest signoff pattern table layout layout-png model wander $(addprefix sim-,$(BENCHES))
 
 all: sim
 
@@ -14,13 +14,15 @@ sim: $(addprefix sim-,$(BENCHES))
 $(addprefix sim-,$(BENCHES)): sim-%: layout
 	signoff sim signoff/frontend.toml $* --corner $(CORNER) --samples 0
 
+sim-model: model
+
 table:
 	@for bench in $(BENCHES); do \
 	  table=build/signoff/frontend.sim.$$bench/spec/table.md; \
 	  if [ -f $$table ]; then cat $$table; else echo "$$bench: no table ($$table)"; exit 1; fi; \
 	done
 
-test: pytest layout signoff
+test: model pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -52,3 +54,14 @@ layout-png: layout
 # regenerates the committed PRBS7 source
 pattern:
 	$(PYTHON) -m kimtia.prbs benches/prbs7_data.inc
+
+# verilog-a model of the front end, compiled by openvaf
+model: build/model/frontend.osdi
+
+build/model/frontend.osdi: model/frontend.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# long prbs31 record through the model at every corner, written to doc/wander.rst
+wander: model
+	$(PYTHON) -m kimtia.wander

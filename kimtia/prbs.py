@@ -1,4 +1,4 @@
-"""PRBS7 test pattern and its ngspice current source."""
+"""PRBS7 and PRBS31 test patterns and their ngspice current sources."""
 
 import argparse
 import sys
@@ -18,6 +18,17 @@ def prbs7(count):
     bits = np.ones(max(count, 7), dtype=np.int8)
     for n in range(7, count):
         bits[n] = bits[n - 7] ^ bits[n - 6]
+    return bits[:count]
+
+
+def prbs31(count):
+    """Bits of x^31 + x^28 + 1 from the all-ones state, b[n] = b[n-31] ^ b[n-28]."""
+    bits = np.ones(max(count, 31), dtype=np.int8)
+
+    # b[n] needs nothing newer than b[n-28], so 28 bits are made at a time
+    for n in range(31, count, 28):
+        end = min(n + 28, count)
+        bits[n:end] = bits[n - 31:end - 31] ^ bits[n - 28:end - 28]
     return bits[:count]
 
 

@@ -64,3 +64,20 @@ def test_data_mean_within_one_bit_share():
 def test_committed_source_is_current():
     with open("benches/prbs7_data.inc") as handle:
         assert handle.read() == prbs.subcircuit()
+
+
+def test_prbs31_known_start():
+    # b[n] = b[n-31] ^ b[n-28] from all ones, worked by hand
+    expected = "1" * 31 + "0" * 28 + "111" + "0" * 25 + "111111" + "0"
+    bits = "".join(str(bit) for bit in prbs.prbs31(len(expected)))
+    assert bits == expected
+
+
+def test_prbs31_blocks_follow_the_recurrence():
+    bits = prbs.prbs31(5000)
+    reference = np.ones(5000, dtype=np.int8)
+    for n in range(31, 5000):
+        reference[n] = reference[n - 31] ^ reference[n - 28]
+    assert np.array_equal(bits, reference)
+    assert np.array_equal(prbs.prbs31(100), bits[:100])
+    assert np.array_equal(prbs.prbs31(12), np.ones(12))
