@@ -41,9 +41,11 @@ LAYOUTS := $(basename $(notdir $(wildcard layout/*.py)))
 
 layout: $(addprefix build/gds/,$(addsuffix .gds,$(LAYOUTS)))
 
+# The kit's PCell library writes its preprocessed modules to the temporary
+# folder and deletes them, so each run gets its own to let builds run together.
 build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
-	$(KLAYOUT) -r $< -rd output=$@
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -r $< -rd output=$@; status=$$?; rm -rf $$scratch; exit $$status
 
 # the top level places the drawn cells from their own GDS
 build/gds/frontend.gds: $(addprefix build/gds/,$(addsuffix .gds,$(filter-out frontend,$(LAYOUTS))))

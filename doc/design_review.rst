@@ -70,8 +70,8 @@ the error budget was read by itself (L1 to L4).
      - stretch at risk
      - The sensitivity row uses each corner's own residual offset, and the
        datasheet also gives it at the largest of the 30 mismatch offsets.
-     - The ``budget`` command bench, not built yet (listed in
-       ``signoff/pending``).
+     - The ``budget`` command testbench at every corner, and the
+       datasheet's sensitivity table at the largest mismatch offset.
    * - T1
      - The assembled front end would only be checked for DRC and LVS, and
        its rows run on separately extracted cells joined by ideal nets. The
@@ -79,24 +79,24 @@ the error budget was read by itself (L1 to L4).
        route loads on IN and the outputs would never be simulated, so the
        bandwidth can fall below 1.4 GHz while every row passes.
      - serious
-     - Until the top level is drawn, ``circuits/frontend.sp`` carries
+     - Until the top level was drawn, ``circuits/frontend.sp`` carried
        estimated route loads, including a coupling element across RF.
-       Raising that element from 2 to 7 fF lowers the schematic bandwidth at
+       Raising that element from 2 to 7 fF lowered the schematic bandwidth at
        slow_cold from 1.48 to 1.44 GHz (``ac`` testbench at slow_cold on a
-       copy of commit a5e19ca with only that element changed), so little margin
-       is left for the drawn routes. When
-       it is drawn, the front end is extracted as one cell with its top-level
-       routing, and the transimpedance, bandwidth, noise, eye and model rows
-       run on that netlist.
-     - Not built yet: the top-level extraction is listed in
-       ``signoff/pending``.
+       copy of commit a5e19ca with only that element changed). The front end
+       is now drawn as the cell frontend and extracted as one cell with its
+       routes, and the estimates are gone. Its extraction puts 1.3 fF across
+       RF.
+     - ``signoff/frontend.toml`` lists frontend with its layout, so every
+       testbench that instantiates the front end, and the ``budget`` and
+       ``model`` testbenches, simulate the extracted top.
    * - F1
      - The first schematic gave 1.48 GHz at slow_cold. With the route
        estimates raised to 30 fF on IN and on tia_out and 7 fF across RF it
        gave 1.368 GHz, under 1.4 GHz, before any cell was drawn.
      - serious
-     - The estimates stay raised in ``circuits/frontend.sp`` until the top
-       level is drawn. The inverter is 1.25 times wider, RF is cut to about
+     - The estimates stayed raised in ``circuits/frontend.sp`` until the top
+       level was drawn, and the routed top now replaces them. The inverter is 1.25 times wider, RF is cut to about
        0.82 kOhm and the S2D degeneration capacitor is 26 um square, which
        gives 1.602 GHz and 61.6 dBOhm at slow_cold on the schematic (``ac``
        testbench on commit 72f102d). A
@@ -135,25 +135,30 @@ the error budget was read by itself (L1 to L4).
        1.39 GHz, and a sink configuration held to noise would not see its
        drains loading IN.
      - serious
-     - The 1.5 GHz goal holds with the raised route estimates in place, and
-       ``signoff/dcoc_sink.toml`` holds the bandwidth row.
+     - The 1.5 GHz goal held with the raised route estimates in place, and
+       holds now on the extracted top. ``signoff/dcoc_sink.toml`` holds the
+       bandwidth row.
      - The bandwidth goal of ``signoff/frontend.toml`` and
        ``signoff run signoff/dcoc_sink.toml``.
    * - L3
      - A top cell drawn under another name than frontend would be extracted
        but simulated nowhere, because every testbench instantiates frontend.
      - serious
-     - The top cell is to be named frontend and listed with its layout in
+     - The top cell is named frontend and listed with its layout in
        ``signoff/frontend.toml``. frontend_top names only its configuration.
-     - Not built yet: the top level is listed in ``signoff/pending``.
+     - ``signoff run signoff/frontend.toml``, whose notes name frontend as
+       extracted, and ``signoff run signoff/frontend_top.toml`` (DRC and LVS
+       of the whole front end, the function row on its extraction).
    * - L4
      - One pole from the TIA and one from the S2D give 1.30 GHz where the
        chained blocks give 1.47 GHz, and missing routing in the block runs
        cancels part of that error.
      - minor
-     - The two model poles are to be fitted to the combined tia and s2d
-       response, with the error printed unsigned and the fit error beside it.
-     - Not built yet: the model is listed in ``signoff/pending``.
+     - The two model poles (a natural frequency and a quality factor, so a
+       complex pair is allowed) are fitted to the combined tia and s2d
+       response. The error is printed unsigned and the fit error beside it.
+     - ``bw_error_pct`` and ``fit_error_pct`` of the ``model`` testbench at
+       every corner.
 
 Planted faults
 --------------
@@ -173,6 +178,20 @@ project, with first lines that say it is a deliberate test bug.
        the resize of F1, while the schematic has 2.9 um.
      - ``lvs`` of ``signoff run signoff/tia.toml``, which reports the
        resistor length of XRF against the schematic.
+   * - ``rf_width`` in ``signoff/frontend.toml``
+     - The TIA feedback resistor is entered and drawn at 0.5 um wide instead
+       of 1 um, so RF about doubles. The layout still matches the schematic.
+       The model moves with it: Zt0 from 61.58 to 68.19 dBOhm, f0 from 1.395
+       to 1.031 GHz and the high-pass corner from 81.8 to 174.8 kHz at
+       slow_cold (``model`` testbench on a patched copy of commit 074c3ad).
+     - The bandwidth row, 1.229 GHz at slow_cold against 1.4 GHz (``ac``
+       testbench on a patched copy of the tree of commit b07a891).
+   * - ``ota_inputs_swapped`` in ``signoff/frontend.toml``
+     - The offset-loop transconductor's inputs are exchanged at the top level,
+       in the schematic and in the drawn routes alike, so LVS still matches
+       and the loop has positive feedback.
+     - The offset row, 483.8 mV at typical against 15 mV (``offset``
+       testbench on a patched copy of the tree of commit b07a891).
 
 A slip that only the extracted bandwidth would see was tried first and
 dropped, because no realistic one is caught at every corner. IN drawn on

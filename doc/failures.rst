@@ -1,10 +1,10 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first schematic was sized, with its
-cause and the fix that the circuits now carry. The figures of the failing
-versions come from block testbenches run while sizing, which are not kept in
-the repository. Figures of the present circuits come from the project's own
+Each entry is a failure met while the design was sized, drawn or modelled,
+with its cause and the fix that the design now carries. The figures of the
+failing versions come from block testbenches run while sizing, which are not
+kept in the repository. Figures of the present circuits come from the project's own
 testbenches (``signoff run signoff/frontend.toml`` and the ``range``
 testbench, on commit a5e19ca).
 
@@ -141,3 +141,55 @@ S2D tie and via rules
 Noise testbench printed volts under a microvolt name
    ``onoise_total_uv`` of the ``noise`` testbench was printed in V. It is
    now printed in uV, which the error budget reads. No row used it.
+
+Low-pass bottom plate left open
+   The first low-pass drawing put the Metal1 to Metal5 via stack in the
+   middle of the VSS rail. The stack's Metal5 pad is only 0.61 um tall, so it
+   missed the capacitor's bottom plate by 0.15 um, and LVS found the plate as
+   a net of its own. The stack now sits at the top edge of the rail, where
+   its pad overlaps the plate.
+
+Low-pass too wide for the floorplan
+   The first low-pass cell ran its 52 um resistor straight along the top and
+   was 55.8 um wide. Two of them side by side reach past the left edge of
+   the signal row, so either IN would have come in about 16 um inside the
+   block's edge or the TIA output would have run about 55 um to the
+   averaging input. The resistor is now folded once over the capacitor as
+   two 26 um halves in series, which LVS merges into the schematic's one
+   resistor, and the cell is 31 um by 28.85 um.
+
+Top-level routes to the wrong transconductor pins
+   The first top-level drawing took the OTA's three bottom pins in the order
+   OUT, AVG, REF, where the cell has AVG, REF, OUT. LVS of the top found ref
+   joined to the OTA output and the integrator capacitors in parallel with
+   the reference low-pass capacitor. The three stubs now land on the pins
+   that the cell labels.
+
+Two poles alone against the block response
+   Two poles fitted alone to the combined tia and s2d response gave
+   2.19 GHz against the blocks' 2.42 GHz at typical, with up to 47 % error in
+   the band. The poles far above the band add about 30 ps of phase, and two
+   poles can only follow it by moving down in frequency. A delay is now
+   fitted with the poles and left out of the model, because it moves only
+   the sampling phase, and the fit lands within 0.2 % of the blocks'
+   bandwidth with 3 to 6 % error.
+
+PWL source too slow for 2^18 bits
+   ngspice searches a PWL source from its start at every time step, and the
+   261,000-point PRBS31 source took 4.5 minutes for 10 us of the run. An
+   XSPICE filesource now feeds the pattern, and the 105 us run takes about
+   2 minutes.
+
+Input capacitance from the closed-loop admittance
+   Read from the admittance of the closed-loop TIA input, the model's input
+   capacitance came out at -640 fF at 100 MHz, because the input impedance
+   rises with frequency. It is now measured with the TIA output held at VM
+   (168 to 191 fF).
+
+Fault builds collided in the PCell library
+   The two circuit faults of ``signoff/frontend.toml`` rebuild the drawn
+   cells in their own copies at the same time. The kit's PCell library writes
+   its preprocessed modules to ``/tmp`` under fixed names and deletes them
+   after loading, so one KLayout run found the other's file gone and the
+   fault's build failed, which counts as no catch. Each layout build now runs
+   KLayout with a temporary folder of its own.
