@@ -31,6 +31,37 @@ class SimulationError(RuntimeError):
     pass
 
 
+def top_extraction(netlist):
+    """Devices and wiring capacitance of the front end's own subcircuit in the netlist.
+
+    The schematic front end only wires the leaf cells, so a front end with no device of its
+    own means that the whole-circuit run would miss the drawn top and its routes.
+    """
+    try:
+        lines = Path(netlist).read_text().splitlines()
+    except OSError as error:
+        raise SimulationError(f"cannot read {netlist}: {error}") from error
+    inside, devices, wiring = False, 0, 0.0
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1].lower() == "frontend"
+        elif words[0].lower().startswith(".ends"):
+            inside = False
+        elif inside and words[0][0] in "xX" and any(word.startswith("sg13_lv_") for word in words):
+            devices += 1
+        elif inside and words[0][0] in "cC" and len(words) >= 4:
+            try:
+                wiring += float(words[3])
+            except ValueError as error:
+                raise SimulationError(f"{netlist}: unreadable capacitor '{line.strip()}'") from error
+    if devices == 0:
+        raise SimulationError(f"{netlist}: the front end is not extracted, it only wires the leaf cells")
+    return devices, wiring * 1e15
+
+
 def deck_text(name, includes, parameters):
     """The deck with its parameters and includes (corner header, cells) after its title line."""
     lines = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
@@ -233,6 +264,7 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
 
     try:
+        devices, wiring = top_extraction(netlist)
         parameters, figures = build(folder, header, netlist)
         write_parameters(folder / PARAMETERS, parameters)
         figures.update(compare(folder, header, netlist, parameters))
@@ -240,7 +272,8 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    lines = [f"model_mean_ua = {MODEL_MEAN * 1e6:g}", f"noise_mean_ua = {NOISE_MEAN * 1e6:g}"]
+    lines = [f"model_mean_ua = {MODEL_MEAN * 1e6:g}", f"noise_mean_ua = {NOISE_MEAN * 1e6:g}",
+             f"frontend_transistors = {devices}", f"frontend_wiring_ff = {wiring:.6g}"]
     lines += [f"{name} = {value:.6g}" for name, value in figures.items()]
     (folder / FIGURES).write_text("\n".join(lines) + "\n")
     print("\n".join(lines))

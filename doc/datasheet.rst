@@ -1,0 +1,231 @@
+kimtiafrontend datasheet
+========================
+
+kimtiafrontend is a 2.5 Gb/s NRZ optical receiver front end on IHP SG13G2
+lv devices. It turns the current of a photodiode into a differential voltage
+of at least 60 dBOhm for the sampler that follows it, from one supply of
+1.08 to 1.32 V over 0 to 100 C. An inverter shunt-feedback TIA sets the
+transimpedance, a single-to-differential stage (S2D) compares its output with
+the RC-filtered output of a half-scale replica, and a first-order DC offset
+cancellation loop steers a current sink at the TIA input, so the mean
+photocurrent never reaches the output as offset.
+
+Every figure below comes from ``signoff`` runs of the drawn front end, in
+which the top cell is extracted with capacitance only, its routes included.
+The tables are in `Results`_, which names the commit of the runs. The plots
+are drawn by ``make plots`` from the run folders of the same runs.
+
+Block diagram
+-------------
+
+::
+
+                      VDD
+                       |
+    IBIAS -->[bias]--pbias-->[dcoc_sink: P 20 uA]
+               |               |
+               |   IN >--------+----[tia]---tia_out---+-------------------> sig
+               |               |                      |                      [s2d]--> OUTP, OUTN
+               |      ctrl --->[dcoc_sink: N sink] [lowpass]            +---> ref
+               |        ^                             | avg             |
+               |        +-----------[dcoc_ota]<-------+                 |
+               +--nbias------------>[ + cmim ]<-------------------------+ ref
+                                                                        |
+                  [tia_replica]---replica_out---[lowpass]---------------+
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Cell
+     - Function
+     - Main devices
+   * - tia
+     - shunt-feedback inverter TIA, self-biased at its switching threshold VM
+     - PMOS 80 um, NMOS 30 um, rppd RF of about 0.82 kOhm
+   * - tia_replica
+     - zero-signal reference at the same VM
+     - the tia at half width with twice RF
+   * - lowpass
+     - RC low-pass, used for the TIA average and the replica filter
+     - rhigh of about 170 kOhm, cap_cmim of 24 um square
+   * - dcoc_ota
+     - offset-loop transconductor and integrator
+     - PMOS pair in weak inversion, cascoded NMOS mirror, two 70 um cap_cmim
+   * - dcoc_sink
+     - sink steered by the loop, and the 20 uA source that keeps it on
+     - NMOS with rppd degeneration, long PMOS
+   * - s2d
+     - resistively loaded pseudo-differential pair with R-C degeneration
+     - NMOS pair of 66 um, rppd loads and tails, rppd and cap_cmim between the sources
+   * - bias
+     - mirrors IBIAS to the 20 uA source and the OTA tail
+     - NMOS diode and mirror, PMOS diode, filtered pbias
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 30 44
+
+   * - Port
+     - Direction
+     - Condition
+     - Function
+   * - VDD
+     - supply
+     - 1.08 to 1.32 V
+     - the only supply
+   * - VSS
+     - ground
+     - 0 V
+     - substrate and ground
+   * - IN
+     - input
+     - mean 0 to 200 uA into the pin
+     - photodiode anode
+   * - IBIAS
+     - input
+     - 20 uA into the pin
+     - bias current, into a diode-connected NMOS
+   * - OUTP, OUTN
+     - output
+     - 100 fF to VSS each
+     - differential output, OUTP minus OUTN rises with photocurrent
+
+Operating conditions
+--------------------
+
+The front end is specified with a photodiode of 1 A/W, 150 fF of junction
+capacitance and 100 fF of pad and ESD on IN, a 100 fF sampler on each
+output and 20 uA into IBIAS. The data are PRBS7 at 2.5 Gb/s with 50 ps edges.
+It is judged at four corners of the kit's models.
+
+=========  =======  ===========  ===========  ===================
+Corner     Process  VDD (V)      Temp (C)     Resistors and MIM
+=========  =======  ===========  ===========  ===================
+typical    tt       1.20         27           typical
+slow_cold  ss       1.08         0            wcs
+slow_hot   ss       1.08         100          wcs
+fast_cold  ff       1.32         0            bcs
+=========  =======  ===========  ===========  ===================
+
+Every testbench starts from the operating point at its mean photocurrent.
+The input is a DC source at the mean plus a data source that is exactly zero
+at t = 0 with its first edge after it. Mismatch runs 30 fixed seeds at
+slow_cold.
+
+Performance
+-----------
+
+The transimpedance is the differential output over the input current at
+100 MHz, and the bandwidth its -3 dB point, both the lowest over means of 0,
+100 and 200 uA. The eye is the vertical opening at the best sampling phase
+for 40 uA peak-to-peak on a 100 uA mean. The offset is the largest
+differential output at the operating points from 0 to 200 uA in 25 uA
+steps. Every row of the specification is met at every corner, the two
+stretch rows included (see `Specification rows`_).
+
+.. image:: plot_transimpedance.png
+
+.. image:: plot_eye_slow_cold.png
+
+Power is limited at typical only. It spreads by about 7 times over the
+corners, because the inverter and the S2D are biased by VM alone. A
+regulator for each channel would hold it, and is not part of this design.
+
+The supply reaches the output almost unattenuated. The inverter's VM follows
+VDD and the S2D compares the TIA with a replica that moves the same way only
+at low frequency, so the differential output sees 0 to 10 dB of the supply
+above about 100 MHz (see `Supply to differential output`_). The front end
+needs a quiet supply, and the regulator above would also serve here.
+
+.. image:: plot_supply.png
+
+Noise
+-----
+
+The input-referred noise is the output noise of ``.noise`` at a 200 uA mean,
+integrated from 1 kHz to 2 GHz, over the mid-band transimpedance. The
+contributors are summed by device group from each device's integrated noise
+in the same run (see `Noise contributors`_). The feedback resistor, the
+inverter, the sink with its source, and the S2D each give about a quarter of
+the total. The poly resistors are counted, and each must show thermal noise.
+ngspice has no noise in transient, so the eye and the start-up runs are
+noiseless.
+
+Sensitivity
+-----------
+
+The sensitivity is the OMA at which the bit error rate reaches 1e-12, from
+the error budget. It takes the output noise, the mid-band transimpedance Zt0,
+the ISI from the eye (ISI = 1 - eye / (40 uA x Zt0)) and the residual output
+offset Vos, and solves 0.5 [Q((s - Vos)/sigma) + Q((s + Vos)/sigma)] = 1e-12
+with s = OMA x Zt0 x (1 - ISI)/2. OMA is optical power at 1 A/W. The stretch
+row uses each corner's own residual offset. At the largest offset of the 30
+mismatch samples, the sensitivity misses -18 dBm at slow_cold and slow_hot
+(see `Sensitivity`_), because offset dominates the penalty there.
+
+Offset cancellation loop
+------------------------
+
+The loop holds the average TIA output at the replica's output. Its unity-gain
+frequency is the high-pass corner of the front end, from about 60 kHz at
+slow_hot to about 120 kHz at fast_cold. The averaging pole sits far above
+the crossover, so the phase margin stays near 80 deg at every mean and
+corner.
+
+.. image:: plot_loop_slow_cold.png
+
+The start-up testbench ramps VDD and IBIAS over 1 us in the dark and with
+200 uA of light, then steps the mean from 0 to 200 uA and back. The output
+settles within 15 mV in under 25 us at every corner.
+
+.. image:: plot_startup_slow_cold.png
+
+The loop's high-pass makes the baseline wander with long runs of equal bits.
+``make wander`` runs 2^18 bits of PRBS31 through the model at each corner and
+records the drift of the eye centre and the eye against run length in
+``doc/wander.rst``. The centre drifts by under 2 mV and the eye closes by
+about 2 mV over the segment at every corner.
+
+Model
+-----
+
+``model/frontend.va`` is the front end as the receiver sees it: a current
+input with the front end's input capacitance, a differential output, and
+
+   Zt(s) = Zt0 x s/(s + w_hp) x 1/(1 + s/(q w0) + s^2/w0^2)
+
+with a white input noise current. The pole pair stands for
+(1 + s/w1)(1 + s/w2) and may be complex. OpenVAF compiles it in the build.
+The ``model`` testbench takes every parameter from block runs at the same
+corner: Zt0 from the TIA and S2D runs, w0 and q fitted to their combined
+response, w_hp from the OTA's Gm, the sink's gm, the TIA transimpedance and
+the integrator capacitance, and the noise from the TIA and sink at 200 uA.
+It then compares the model's bandwidth with the extracted front end's (see
+`Model parameters`_). The model leaves out the delay of the poles far above
+the band, offset, supply dependence and large-signal limiting.
+
+Layout
+------
+
+The front end is drawn as the cell frontend, which places the seven drawn
+cells from their own GDS and routes between them on Metal2 to Metal4 by
+coordinates (``layout/frontend.py``). The signal path runs along the bottom
+row: IN enters at the left edge and reaches the sink and source drains and
+the TIA gate within 23 um, and tia_out reaches the S2D input in 4 um and the
+averaging low-pass in 25 um. OUTP and OUTN leave at the right end of the
+signal row as an equal pair. The replica sits above the TIA in the same
+orientation, the two low-pass cells share one orientation in the middle row,
+and the bias cell and the OTA with its integrator capacitors form the top
+row. The empty area below the capacitors, right of the outputs, is left for
+the sampler. The block is 242.8 um by 171.2 um.
+
+.. image:: layout_frontend.png
+
+The top and each cell pass the kit's DRC and match their schematics in LVS
+(see `Drawn cells`_). Antenna and density rules are not run.
+
+.. include:: results.rst

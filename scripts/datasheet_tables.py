@@ -1,0 +1,267 @@
+# Generated-file writer: the tables of doc/results.rst, read from the run folders that
+# `signoff run` and `signoff sim ... psrr` leave in build/signoff. Run as:
+# python3 scripts/datasheet_tables.py --commit HASH [--run build/signoff] [--output doc/results.rst]
+import argparse
+import csv
+import json
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from kimtia import budget  # noqa: E402
+
+CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold")
+CELLS = ("tia", "tia_replica", "dcoc_sink", "s2d", "dcoc_ota", "lowpass", "bias")
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+ROWS = (
+    ("transimpedance", "transimpedance (dBOhm)", "at least 60", 2),
+    ("bandwidth", "bandwidth (GHz)", "at least 1.4", 3),
+    ("noise", "input noise at 200 uA (uA rms)", "at most 1.2", 3),
+    ("eye", "eye, 40 uA peak-to-peak (mV)", "at least 25", 1),
+    ("offset", "offset, 0 to 200 uA (mV)", "at most 15", 2),
+    ("offset_mismatch", "offset, 30 mismatch samples (mV)", "at most 15", 2),
+    ("loop_phase_margin", "loop phase margin (deg)", "at least 60", 1),
+    ("power", "power (mW)", "at most 9 at typical", 2),
+    ("function_typical", "function at typical (errors)", "0", 0),
+    ("function", "function (errors)", "0", 0),
+    ("tia_peaking", "TIA peaking (dB)", "at most 2", 2),
+    ("replica_peaking", "replica peaking (dB)", "at most 2", 2),
+    ("startup", "start-up and settling (us)", "at most 100", 1),
+    ("model_agreement", "model bandwidth error (%)", "at most 15", 2),
+    ("sensitivity", "sensitivity, stretch (dBm OMA)", "at most -18", 2),
+    ("highpass_corner", "high-pass corner, stretch (kHz)", "at most 200", 1),
+)
+SOURCES = {
+    "offset_mismatch": "extracted top, 30 seeds",
+    "model_agreement": "model against extracted top",
+    "sensitivity": "error budget on extracted top",
+}
+GROUPS = (
+    ("in_rf_ua", "feedback resistor RF"),
+    ("in_inverter_ua", "TIA inverter"),
+    ("in_sink_source_ua", "sink, its degeneration and the 20 uA source"),
+    ("in_s2d_ua", "S2D pair, loads, tails and degeneration"),
+    ("in_resistors_elsewhere_ua", "poly resistors elsewhere (low-pass, bias, replica)"),
+    ("in_transistors_elsewhere_ua", "transistors elsewhere (replica, OTA, bias)"),
+)
+
+
+class TableError(RuntimeError):
+    pass
+
+
+def figures(path):
+    """The 'name = value' lines that a testbench printed, last value of each name."""
+    if not path.is_file():
+        raise TableError(f"no {path}")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    return found
+
+
+def need(found, name, where):
+    if name not in found:
+        raise TableError(f"{where}: no figure {name}")
+    return found[name]
+
+
+def bench(run, name, corner, log="run.log"):
+    return figures(run / "frontend" / "spec" / name / corner / log)
+
+
+def table(header, rows):
+    """An RST simple table."""
+    cells = [header] + rows
+    widths = [max(len(str(row[column])) for row in cells) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    line = lambda row: "  ".join(str(value).ljust(width) for value, width in zip(row, widths)).rstrip()
+    return "\n".join([rule, line(header), rule] + [line(row) for row in rows] + [rule, ""])
+
+
+def specification(run):
+    path = run / "frontend" / "spec" / "values.csv"
+    if not path.is_file():
+        raise TableError(f"no {path}")
+    values = {}
+    with open(path) as handle:
+        for record in csv.DictReader(handle):
+            where = record["where"]
+            corner = where.split(" sample")[0]
+            key = (record["row"], corner)
+            value = float(record["value"])
+            if " sample" in where:
+                sample = int(where.split()[-1])
+                if key not in values or abs(value) > abs(values[key][0]):
+                    values[key] = (value, sample)
+            else:
+                values[key] = (value, None)
+    return values
+
+
+def performance(run, values):
+    rows = []
+    for name, label, limit, digits in ROWS:
+        row = [label, limit]
+        for corner in CORNERS:
+            if name == "power":
+                value = need(bench(run, "eye", corner), "power_mw", f"eye at {corner}")
+                row.append(f"{value:.{digits}f}")
+            elif (name, corner) in values:
+                value, sample = values[(name, corner)]
+                text = f"{value:.{digits}f}"
+                row.append(text + (f" (seed {sample})" if sample else ""))
+            else:
+                row.append("")
+        if all(cell == "" for cell in row[2:]):
+            raise TableError(f"row {name} has no figure in the run")
+        row.append(SOURCES.get(name, "extracted top"))
+        rows.append(row)
+    return table(["Row", "Limit"] + list(CORNERS) + ["Source"], rows)
+
+
+def extra(run):
+    rows = []
+    for corner in CORNERS:
+        ac = bench(run, "ac", corner)
+        loop = bench(run, "loop", corner)
+        eye = bench(run, "eye", corner, "run.log")
+        rows.append([corner,
+                     f"{need(ac, 'tia_peaking_hf_db', 'ac'):.2f}",
+                     f"{need(loop, 'crossover_khz', 'loop'):.1f}",
+                     f"{need(eye, 'op_offset_mv', 'eye'):.2f}"])
+    return table(["Corner", "TIA peaking above 100 MHz (dB)", "loop crossover (kHz)",
+                  "eye run operating-point offset (mV)"], rows)
+
+
+def noise_groups(run):
+    found = bench(run, "noise", "slow_hot", "post.log")
+    total = need(bench(run, "noise", "slow_hot"), "in_rms_ua", "noise")
+    rows = [[label, f"{need(found, name, 'noise groups'):.3f}"] for name, label in GROUPS]
+    rows.append(["all devices", f"{total:.3f}"])
+    resistors = int(need(found, "poly_resistors", "noise groups"))
+    silent = int(need(found, "silent_poly_resistors", "noise groups"))
+    text = table(["Device group", "input noise at slow_hot (uA rms)"], rows)
+    return text, resistors, silent
+
+
+def supply(run):
+    rows = []
+    for corner in CORNERS:
+        found = figures(run / "frontend.sim.psrr" / "spec" / "psrr" / corner / "run.log")
+        rows.append([corner] + [f"{need(found, name, 'psrr ' + corner):.1f}" for name in (
+            "supply_gain_1mhz_db", "supply_gain_100mhz_db", "supply_gain_1ghz_db", "supply_gain_max_db")])
+    return table(["Corner", "at 1 MHz (dB)", "at 100 MHz (dB)", "at 1 GHz (dB)", "highest, 1 kHz to 10 GHz (dB)"], rows)
+
+
+def sensitivity(run, values):
+    largest = max((value for (row, corner), (value, sample) in values.items() if row == "offset_mismatch"),
+                  key=abs, default=None)
+    if largest is None:
+        raise TableError("no mismatch offsets in the run")
+    rows = []
+    for corner in CORNERS:
+        path = run / "frontend" / "spec" / "budget" / corner / "budget.txt"
+        try:
+            noise_uv, zt_ohm, eye_mv, offset_mv = budget.inputs(str(path))
+            own = budget.evaluate(noise_uv, zt_ohm, eye_mv, offset_mv)
+            worst = budget.evaluate(noise_uv, zt_ohm, eye_mv, abs(largest))
+        except budget.BudgetError as error:
+            raise TableError(str(error)) from error
+        rows.append([corner, f"{noise_uv:.0f}", f"{zt_ohm:.0f}", f"{own['isi']:.3f}", f"{offset_mv:.2f}",
+                     f"{own['sensitivity_dbm']:.2f}", f"{worst['sensitivity_dbm']:.2f}"])
+    header = ["Corner", "output noise (uV rms)", "Zt0 (Ohm)", "ISI", "own offset (mV)",
+              "at own offset (dBm)", f"at {abs(largest):.2f} mV (dBm)"]
+    return table(header, rows), abs(largest)
+
+
+def model(run):
+    names = ("zt0_dbohm", "f0_ghz", "q", "hp_khz", "in_density_pa", "cin_ff", "bw_model_ghz",
+             "bw_circuit_ghz", "bw_error_pct", "fit_error_pct")
+    rows = []
+    for corner in CORNERS:
+        found = bench(run, "model", corner, "model_figures.txt")
+        rows.append([corner] + [f"{need(found, name, 'model ' + corner):.3g}" for name in names])
+    header = ["Corner", "Zt0 (dBOhm)", "f0 (GHz)", "q", "hp (kHz)", "i_n (pA/rtHz)", "Cin (fF)",
+              "model bw (GHz)", "circuit bw (GHz)", "bw error (%)", "fit error (%)"]
+    return table(header, rows)
+
+
+def report(run, name):
+    path = run / name / "report.json"
+    if not path.is_file():
+        raise TableError(f"no {path}")
+    return json.loads(path.read_text())
+
+
+def item(checks, check, name):
+    for entry in checks[check]["items"]:
+        if entry["name"] == name:
+            return entry
+    raise TableError(f"no {check} item {name}")
+
+
+def drawn(run):
+    rows = []
+    for cell in CELLS + ("frontend",):
+        config = "frontend_top" if cell == "frontend" else cell
+        result = report(run, config)
+        checks = result["checks"]
+        area = result["figures"].get(f"{cell}.area_um2")
+        wiring = checks["pex"]["figures"].get(f"{cell}.wiring_fF", {}).get("value")
+        if area is None or wiring is None:
+            raise TableError(f"{config}: no area or wiring of {cell}")
+        rows.append([cell, f"{area:.0f}", item(checks, "drc", cell)["text"], item(checks, "lvs", cell)["text"],
+                     f"{wiring:.1f}", result["verdict"]])
+    return table(["Cell", "Area (um2)", "DRC", "LVS", "Wiring (fF)", "Configuration verdict"], rows)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--commit", required=True, help="the commit that the runs were made on")
+    parser.add_argument("--run", default="build/signoff")
+    parser.add_argument("--output", default="doc/results.rst")
+    args = parser.parse_args()
+    run = Path(args.run)
+
+    try:
+        values = specification(run)
+        groups, resistors, silent = noise_groups(run)
+        budget_table, largest = sensitivity(run, values)
+        parts = [
+            "Results\n=======\n",
+            f"This file is generated by ``scripts/datasheet_tables.py`` from the run folders of\n"
+            f"``signoff run`` on every configuration and of ``signoff sim signoff/frontend.toml psrr\n"
+            f"--corner CORNER`` at each corner, all on commit {args.commit}. Extracted top means the\n"
+            f"cell frontend extracted as one cell with its routes.\n",
+            "Specification rows\n------------------\n", performance(run, values),
+            "Other figures of the same testbenches\n-------------------------------------\n", extra(run),
+            "Noise contributors\n------------------\n", groups,
+            f"All {resistors} poly resistors of the extracted front end make noise in this run "
+            f"({silent} silent).\n",
+            "Supply to differential output\n-----------------------------\n",
+            "The gain from VDD to OUTP minus OUTN at a 100 uA mean (``psrr`` testbench).\n",
+            supply(run),
+            "Sensitivity\n-----------\n",
+            "The error budget at each corner's own residual offset, and at the largest offset of the\n"
+            f"30 mismatch samples at slow_cold ({largest:.2f} mV).\n",
+            budget_table,
+            "Model parameters\n----------------\n",
+            "Fitted by the ``model`` testbench from block runs at a 100 uA mean (noise at 200 uA).\n",
+            model(run),
+            "Drawn cells\n-----------\n", drawn(run),
+        ]
+    except TableError as error:
+        sys.exit(f"datasheet tables: {error}")
+    Path(args.output).write_text("\n".join(parts))
+    print(f"wrote {args.output}")
+
+
+if __name__ == "__main__":
+    main()
