@@ -67,9 +67,9 @@ build/model/frontend.osdi: model/frontend.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
-# datasheet curves from the last full run of signoff/frontend.toml
+# datasheet curves from the last run of signoff/frontend.toml and of its psrr testbench
 plots:
-	$(PYTHON) scripts/datasheet_plots.py build/signoff/frontend/spec doc
+	$(PYTHON) scripts/datasheet_plots.py build/signoff doc
 
 # long prbs31 record through the model at every corner, written to doc/wander.rst
 wander: model

@@ -14,6 +14,8 @@ xfe VDD 0 IN IBIAS OUTP OUTN CTRL_OTA CTRL_SINK frontend_open
 csamplep OUTP 0 100f
 csamplen OUTN 0 100f
 
+* frontend_open joins the extracted leaf cells without the top-level routes,
+* which a loop this slow does not see
 * the sink gate draws no current, so a series voltage probe alone gives the return ratio
 vprobe CTRL_SINK CTRL_OTA dc 0 ac 1
 

@@ -11,9 +11,10 @@ cancellation loop steers a current sink at the TIA input, so the mean
 photocurrent never reaches the output as offset.
 
 Every figure below comes from ``signoff`` runs of the drawn front end, in
-which the top cell is extracted with capacitance only, its routes included.
-The tables are in `Results`_, which names the commit of the runs. The plots
-are drawn by ``make plots`` from the run folders of the same runs.
+which the top cell is extracted with capacitance only, its routes included,
+or from the model where it says so. The tables are in `Results`_, which names
+the commit of the runs. The plots are drawn by ``make plots`` from the run
+folders of the same runs.
 
 Block diagram
 -------------
@@ -135,11 +136,13 @@ Power is limited at typical only. It spreads by about 7 times over the
 corners, because the inverter and the S2D are biased by VM alone. A
 regulator for each channel would hold it, and is not part of this design.
 
-The supply reaches the output almost unattenuated. The inverter's VM follows
-VDD and the S2D compares the TIA with a replica that moves the same way only
-at low frequency, so the differential output sees 0 to 10 dB of the supply
-above about 100 MHz (see `Supply to differential output`_). The front end
-needs a quiet supply, and the regulator above would also serve here.
+The offset loop rejects supply disturbances below about 100 kHz, because the
+reference and the TIA output move together there. From about 1 MHz, where
+the reference low-pass holds the reference still, the supply reaches the
+differential output at -4 to 0 dB, rising to a peak of 7 to 13 dB between 1
+and 3 GHz, because the inverter's VM follows VDD (see `Supply to
+differential output`_). The front end needs a quiet supply, and the
+regulator above would also serve here.
 
 .. image:: plot_supply.png
 
@@ -165,7 +168,7 @@ offset Vos, and solves 0.5 [Q((s - Vos)/sigma) + Q((s + Vos)/sigma)] = 1e-12
 with s = OMA x Zt0 x (1 - ISI)/2. OMA is optical power at 1 A/W. The stretch
 row uses each corner's own residual offset. At the largest offset of the 30
 mismatch samples, the sensitivity misses -18 dBm at slow_cold and slow_hot
-(see `Sensitivity`_), because offset dominates the penalty there.
+(see `Sensitivity by corner`_), because offset dominates the penalty there.
 
 Offset cancellation loop
 ------------------------
@@ -206,7 +209,11 @@ response, w_hp from the OTA's Gm, the sink's gm, the TIA transimpedance and
 the integrator capacitance, and the noise from the TIA and sink at 200 uA.
 It then compares the model's bandwidth with the extracted front end's (see
 `Model parameters`_). The model leaves out the delay of the poles far above
-the band, offset, supply dependence and large-signal limiting.
+the band, offset, supply dependence and large-signal limiting. Its noise
+covers the TIA, the sink and the bias devices only, so it reads about 18 %
+below the front end's input noise at slow_hot, and its high-pass corner,
+which leaves out the averaging low-pass and the OTA's finite gain, reads
+10 to 18 % above the circuit's at a 100 uA mean.
 
 Layout
 ------

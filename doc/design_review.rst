@@ -146,9 +146,12 @@ the error budget was read by itself (L1 to L4).
      - serious
      - The top cell is named frontend and listed with its layout in
        ``signoff/frontend.toml``. frontend_top names only its configuration.
-     - ``signoff run signoff/frontend.toml``, whose notes name frontend as
-       extracted, and ``signoff run signoff/frontend_top.toml`` (DRC and LVS
-       of the whole front end, the function row on its extraction).
+     - ``signoff run signoff/frontend.toml``, in which the ``model``
+       testbench fails unless the front end in its netlist is the extraction
+       and prints its transistor count and wiring, and ``signoff run
+       signoff/frontend_top.toml`` (DRC and LVS of the whole front end, the
+       function row on its extraction). The run's own notes do not name the
+       netlist of each cell, which ``signoff/pending`` records.
    * - L4
      - One pole from the TIA and one from the S2D give 1.30 GHz where the
        chained blocks give 1.47 GHz, and missing routing in the block runs

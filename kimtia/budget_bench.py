@@ -2,12 +2,10 @@
 
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
-from kimtia import budget, eye, prbs
+from kimtia import budget, eye, prbs, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = {
@@ -15,47 +13,11 @@ DECKS = {
     "eye": "benches/eye.sp",
     "offset": "benches/offset.sp",
 }
-INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-
-
-class SimulationError(RuntimeError):
-    pass
-
-
-def deck_text(bench, header, netlist):
-    """The testbench with the corner header and the cells after its title line."""
-    lines = (ROOT / DECKS[bench]).read_text().splitlines()
-    text = [lines[0], f".include {header}", f".include {netlist}"]
-    for line in lines[1:]:
-        match = INCLUDE.match(line)
-        if match and not os.path.isabs(match.group(1)):
-            line = f".include {ROOT / match.group(1)}"
-        text.append(line)
-    return "\n".join(text) + "\n"
+SimulationError = spice.SimulationError
 
 
 def simulate(bench, folder, header, netlist):
-    deck = folder / f"{bench}.sp"
-    deck.write_text(deck_text(bench, header, netlist))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = folder / f"{bench}.log"
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise SimulationError(f"{bench}: ngspice exited with {result.returncode}, see {log}")
-    for line in (result.stdout + result.stderr).splitlines():
-        if line.lstrip().lower().startswith("error"):
-            raise SimulationError(f"{bench}: {line.strip()}, see {log}")
-
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return figures
+    return spice.run(spice.deck_text(ROOT / DECKS[bench], (header, netlist)), folder, bench)
 
 
 def need(figures, name, bench):

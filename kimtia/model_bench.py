@@ -2,14 +2,12 @@
 
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from kimtia import model_fit
+from kimtia import model_fit, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = ROOT / "build" / "model" / "frontend.osdi"
@@ -23,12 +21,7 @@ OTA_GM_AT = 1e3
 OTA_CAP_AT = 10e3
 INPUT_CAP_AT = 100e6
 
-PATH_LINE = re.compile(r"^(\.include|pre_osdi)\s+(\S+)\s*$", re.IGNORECASE)
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-
-
-class SimulationError(RuntimeError):
-    pass
+SimulationError = spice.SimulationError
 
 
 def top_extraction(netlist):
@@ -62,48 +55,13 @@ def top_extraction(netlist):
     return devices, wiring * 1e15
 
 
-def deck_text(name, includes, parameters):
-    """The deck with its parameters and includes (corner header, cells) after its title line."""
-    lines = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
-    text = [lines[0]]
-    if parameters:
-        text.append(".param " + " ".join(f"{key}={value:.9g}" for key, value in parameters.items()))
-    text += [f".include {path}" for path in includes]
-    for line in lines[1:]:
-        match = PATH_LINE.match(line.strip())
-        if match and not os.path.isabs(match.group(2)):
-            line = f"{match.group(1)} {ROOT / match.group(2)}"
-        text.append(line)
-    return "\n".join(text) + "\n"
-
-
 def simulate(name, folder, includes, suffix="", **parameters):
     """Runs one deck in the run folder and returns the figures that it printed."""
-    stem = name + suffix
-    deck = folder / f"{stem}.sp"
-    deck.write_text(deck_text(name, includes, parameters))
     data = folder / f"{name}.dat"
     if data.exists():
         data.unlink()
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    log = folder / f"{stem}.log"
-    log.write_text(output)
-    if result.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {log}")
-    for line in output.splitlines():
-        if line.lstrip().lower().startswith("error"):
-            raise SimulationError(f"{name}: {line.strip()}, see {log}")
-
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return figures
+    text = spice.deck_text(ROOT / "benches" / f"{name}.sp", includes, parameters)
+    return spice.run(text, folder, name + suffix)
 
 
 def need(figures, name, deck):
@@ -230,7 +188,7 @@ def read_values(path, required=()):
         for number, line in enumerate(handle, 1):
             if not line.strip():
                 continue
-            match = FIGURE.match(line)
+            match = spice.FIGURE.match(line)
             if not match:
                 raise model_fit.FitError(f"{path}:{number}: not 'name = value': {line.strip()!r}")
             try:

@@ -1,5 +1,6 @@
 # Generated-file writer: draws the datasheet's curves in doc/ from the run folders of
-# `signoff run signoff/frontend.toml`. Run as: python3 scripts/datasheet_plots.py [RUN] [DOC]
+# `signoff run signoff/frontend.toml` and `signoff sim signoff/frontend.toml psrr --samples 0`.
+# Run as: python3 scripts/datasheet_plots.py [RUNS] [DOC], RUNS being build/signoff
 import sys
 from pathlib import Path
 
@@ -12,7 +13,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from kimtia import prbs  # noqa: E402
 
-RUN = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/frontend/spec")
+RUNS = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff")
+RUN = RUNS / "frontend" / "spec"
+SUPPLY_RUN = RUNS / "frontend.sim.psrr" / "spec"
 DOC = Path(sys.argv[2] if len(sys.argv) > 2 else "doc")
 CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold")
 SIZE = (6.0, 3.6)
@@ -69,9 +72,9 @@ def eye():
 
 def loop():
     figure, (gain_axes, phase_axes) = plt.subplots(2, 1, figsize=(6.0, 5.0), sharex=True)
-    for mean in ("0", "100u", "200u"):
+    for mean, label in (("0", "0 uA"), ("100u", "100 uA"), ("200u", "200 uA")):
         curve = table(RUN / "loop" / "slow_cold" / f"loop_{mean}")
-        gain_axes.semilogx(curve["frequency"], 20 * np.log10(curve["gain"]), label=f"{mean}A" if mean != "0" else "0 A")
+        gain_axes.semilogx(curve["frequency"], 20 * np.log10(curve["gain"]), label=label)
         phase_axes.semilogx(curve["frequency"], curve["phase"])
     gain_axes.axhline(0, color="black", linewidth=0.6)
     gain_axes.set_ylabel("loop gain (dB)")
@@ -91,9 +94,10 @@ def startup():
     axes.plot(curve["time"] * 1e6, curve["v(vdd)"] * 1e3, label="VDD", alpha=0.6)
     axes.axhline(15, color="black", linewidth=0.6, linestyle="--")
     axes.set_yscale("symlog", linthresh=10)
+    axes.set_ylim(0, 2000)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("mV")
-    axes.set_title("start-up at slow_cold, 0 uA, then 200 uA at 110 us and 0 uA at 220 us")
+    axes.set_title("start-up at 0 uA, mean steps at 110 and 220 us, slow_cold")
     axes.grid(True, alpha=0.3)
     axes.legend()
     save(figure, "plot_startup_slow_cold.png")
@@ -102,7 +106,7 @@ def startup():
 def supply():
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        curve = table(RUN / "psrr" / corner / "psrr.dat")
+        curve = table(SUPPLY_RUN / "psrr" / corner / "psrr.dat")
         axes.semilogx(curve["frequency"], curve["gain_db"], label=corner)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("OUTP - OUTN over VDD (dB)")

@@ -1,0 +1,54 @@
+"""Runs an ngspice deck in a run folder and reads the figures that it prints."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+PATH_LINE = re.compile(r"^(\.include|pre_osdi)\s+(\S+)\s*$", re.IGNORECASE)
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def deck_text(deck, includes, parameters=None):
+    """The deck with its parameters and includes after its title line, its own paths made absolute."""
+    lines = Path(deck).read_text().splitlines()
+    text = [lines[0]]
+    if parameters:
+        text.append(".param " + " ".join(f"{key}={value:.9g}" for key, value in parameters.items()))
+    text += [f".include {path}" for path in includes]
+    for line in lines[1:]:
+        match = PATH_LINE.match(line.strip())
+        if match and not os.path.isabs(match.group(2)):
+            line = f"{match.group(1)} {ROOT / match.group(2)}"
+        text.append(line)
+    return "\n".join(text) + "\n"
+
+
+def run(text, folder, stem):
+    """Writes the deck as STEM.sp in the folder, runs it and returns the figures that it printed."""
+    deck = folder / f"{stem}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    log = folder / f"{stem}.log"
+    log.write_text(output)
+    if result.returncode != 0:
+        raise SimulationError(f"{stem}: ngspice exited with {result.returncode}, see {log}")
+    for line in output.splitlines():
+        if line.lstrip().lower().startswith("error"):
+            raise SimulationError(f"{stem}: {line.strip()}, see {log}")
+
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    return figures

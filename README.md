@@ -25,8 +25,10 @@ never reaches the output as offset.
 
 Every block is a hand-written SPICE subcircuit in `circuits/`, built from the
 kit's sg13_lv_nmos, sg13_lv_pmos, rppd, rhigh and cap_cmim devices.
-`circuits/frontend.sp` only wires the blocks and carries the estimated route
-loads of the top level.
+`circuits/frontend.sp` only wires the blocks. Every cell and the whole front
+end are drawn by KLayout scripts in `layout/`, and the testbenches simulate
+the front end extracted as one cell with its top-level routes. The reference
+manual is `doc/datasheet.rst`.
 
 ## Ports
 
@@ -40,90 +42,68 @@ loads of the top level.
 
 ## Results
 
-The figures below come from `signoff run signoff/frontend.toml` on commit
-cce7831. In that run the four core cells (tia, tia_replica, dcoc_sink and s2d)
-are drawn and simulated as their capacitance-only extraction, while lowpass,
-dcoc_ota and bias are still schematics and `circuits/frontend.sp` still
-carries the estimated top-level route loads (30 fF on IN and on tia_out, 7 fF
-across RF, 5 fF on ref, OUTP and OUTN). `signoff` labels such a run
-"schematic", because not every cell has a layout. The column Source says
-"core extracted" for it. No figure here comes from the model, which is not
-built yet.
+Every row of the specification is met at every corner on the drawn front
+end, extracted as one cell with its top-level routes, and every configuration
+in `signoff/` ends in SIGNOFF PASS (`signoff run` on commit 342bc1f). The
+worst corner of each row:
 
-| Row | Limit | typical | slow_cold | slow_hot | fast_cold | Source |
-|---|---|---|---|---|---|---|
-| transimpedance (dBOhm) | at least 60 | 63.43 | 61.53 | 61.80 | 63.55 | core extracted |
-| bandwidth (GHz) | at least 1.4 | 2.194 | 1.523 | 1.606 | 2.700 | core extracted |
-| noise at a 200 uA mean (uA) | at most 1.2 | | | 0.457 | | core extracted |
-| eye, 40 uA peak-to-peak (mV) | at least 25 | 59.2 | 47.2 | 48.9 | 60.0 | core extracted |
-| offset, 0 to 200 uA (mV) | at most 15 | 1.48 | 1.25 | 2.30 | 1.24 | core extracted |
-| offset, 30 mismatch samples (mV) | at most 15 | | 6.38 (sample 16) | | | core extracted |
-| loop phase margin (deg) | at least 60 | 79.9 | 78.2 | 83.0 | 79.5 | core extracted |
-| power (mW) | at most 9 at typical | 5.28 | 1.62 | 2.50 | 10.97 | core extracted |
-| function (decision errors) | 0 | 0 | 0 | 0 | 0 | core extracted |
-| TIA peaking (dB) | at most 2 | 0.50 | 0.35 | 0.32 | 0.74 | core extracted |
-| TIA peaking above 100 MHz (dB) | none | 0.24 | 0.34 | 0.32 | 0.07 | core extracted |
-| replica peaking (dB) | at most 2 | 0.0 | 0.0 | 0.0 | 0.0 | core extracted |
-| start-up and settling (us) | at most 100 | 16.9 | 23.7 | 19.7 | 12.3 | core extracted |
-| high-pass corner, stretch (kHz) | at most 200 | 94.7 | 82.5 | 62.1 | 123.5 | core extracted |
-| sensitivity, stretch (dBm OMA) | at most -18 | -21.08 | -21.09 | -19.94 | -21.43 | core extracted, error budget |
-| model agreement (%) | at most 15 | | | | | model not built |
+| Row | Limit | Worst figure | Corner | Source |
+|---|---|---|---|---|
+| transimpedance | at least 60 dBOhm | 61.53 dBOhm | slow_cold | extracted top |
+| bandwidth | at least 1.4 GHz | 1.680 GHz | slow_cold | extracted top |
+| input noise at 200 uA | at most 1.2 uA | 0.466 uA | slow_hot | extracted top |
+| eye, 40 uA peak-to-peak | at least 25 mV | 47.5 mV | slow_cold | extracted top |
+| offset, 0 to 200 uA | at most 15 mV | 2.30 mV | slow_hot | extracted top |
+| offset, 30 mismatch samples | at most 15 mV | 6.93 mV | slow_cold | extracted top |
+| loop phase margin | at least 60 deg | 77.9 deg | slow_cold | extracted top |
+| power | at most 9 mW at typical | 5.28 mW | typical | extracted top |
+| function | 0 errors | 0 | every corner | extracted top |
+| TIA peaking | at most 2 dB | 0.73 dB | fast_cold | extracted top |
+| replica peaking | at most 2 dB | 0.00 dB | every corner | extracted top |
+| start-up and settling | at most 100 us | 23.7 us | slow_cold | extracted top |
+| model bandwidth error | at most 15 % | 1.59 % | fast_cold | model against extracted top |
+| sensitivity, stretch | at most -18 dBm | -19.90 dBm | slow_hot | error budget on extracted top |
+| high-pass corner, stretch | at most 200 kHz | 122.3 kHz | fast_cold | extracted top |
 
-The power row is limited at typical only. Power spreads over the corners
-because the inverter and the S2D are biased by VM alone, and the wider
-inverter that bandwidth needed raised fast_cold from 10.0 mW to 10.97 mW and
-typical from 4.9 to 5.28 mW (the `eye` testbench before and after the resize
-on commit 72f102d). The TIA peaking row takes the highest point between
-1 MHz and 20 GHz, which at typical and fast_cold is the offset loop's bump
-near 1 MHz. The peaking above 100 MHz is the TIA's own.
+Power is 1.62 mW at slow_cold and 10.97 mW at fast_cold, because the inverter
+and the S2D are biased by VM alone, and only typical is limited. At the
+largest mismatch offset (6.93 mV) the error budget gives -17.59 dBm at
+slow_cold and -17.50 dBm at slow_hot, short of the stretch -18 dBm. Every
+corner's figures, the noise contributors, the supply rejection, the model's
+parameters and the drawn cells are in `doc/results.rst`, written by
+`scripts/datasheet_tables.py` from the same runs, and `doc/datasheet.rst`
+describes them.
 
-The mismatch row is judged on the same netlist as the other rows, in which
-the S2D pair is extracted finger by finger. The schematic alone gives 7.64 mV
-in its worst sample (`signoff sim signoff/frontend.toml offset --corner
-slow_cold --schematic` on commit cce7831). The sensitivity row uses each
-corner's own residual offset. With the largest mismatch offset (6.38 mV) in
-place of it, the error budget gives -17.83 dBm at slow_cold and -17.75 dBm
-at slow_hot (`python3 -m kimtia.budget --figures FILE --offset-mv 6.375` on
-the budget testbench's `budget.txt` of the same run).
-
-The bandwidth goal of `signoff/frontend.toml` holds the lowest corner at
-1.5 GHz with the route estimates in place, and the run passes it at 1.523 GHz.
-The same run ends in SIGNOFF OPEN, because the model agreement row has no
-model yet.
+The planted faults are caught: `rf_width` (the TIA feedback resistor entered
+and drawn at half width) fails the bandwidth row and moves the model's Zt0,
+pole pair and high-pass corner, `ota_inputs_swapped` (the transconductor's
+inputs exchanged at the top level) fails the offset row, both in
+`signoff/frontend.toml`, and `rf_length` (the resistor drawn at its old
+length) fails LVS in `signoff/tia.toml`. `signoff/pending` holds one row,
+where `signoff` cannot say in a run's notes that frontend is extracted; the
+`model` testbench stands in and fails unless the front end in its netlist is
+the extraction.
 
 ## Drawn cells
 
-Each drawn cell is a KLayout script in `layout/` that places the kit's PCells
-and draws its wires, ties and pins by coordinates. Each has its own
+Each leaf cell is drawn by a KLayout script in `layout/` from the kit's
+PCells, and `layout/frontend.py` places the leaf cells from their own GDS and
+routes between them as the top cell frontend. Each leaf cell has a
 configuration of kind analog, `signoff/CELL.toml`, which runs the kit's DRC,
-LVS and a capacitance-only extraction, and holds the front-end testbench to
-one row with that cell extracted and the other cells schematic. The figures
-come from `signoff run signoff/CELL.toml` in a `.ci/run` of commit b910ede.
-
-| Cell | DRC | LVS | Wiring | Row with the cell extracted | Picture |
-|---|---|---|---|---|---|
-| tia | no violation | 3 devices, 4 ports match | 23.6 fF | bandwidth, 1.592 GHz at slow_cold | `doc/layout_tia.png` |
-| tia_replica | no violation | 4 devices, 4 ports match | 15.7 fF | replica peaking, 0 dB | `doc/layout_tia_replica.png` |
-| dcoc_sink | no violation | 3 devices, 5 ports match | 10.2 fF | bandwidth, 1.600 GHz at slow_cold | `doc/layout_dcoc_sink.png` |
-| s2d | no violation | 8 devices, 6 ports match | 98.2 fF | eye, 47.2 mV at slow_cold | `doc/layout_s2d.png` |
-
-Each of these configurations ends in SIGNOFF OPEN. DRC, LVS and extraction
-pass, and the row is met at every corner, but `signoff` holds a row open while
-any cell of its testbench has no layout in the configuration, and lowpass,
-dcoc_ota and bias are not drawn yet. Each such row stands in
-`signoff/pending` with its figure.
-
-The planted layout fault `rf_length` in `signoff/tia.toml` draws the tia's
-feedback resistor 3.6 um long against the schematic's 2.9 um, and LVS
-catches it.
+LVS and a capacitance-only extraction of every leaf cell and holds one row of
+the specification with the leaf cells extracted and joined by the
+schematic's wiring. `signoff/frontend_top.toml` does the same for the whole
+front end and holds the function row on its extraction. The pictures are
+`doc/layout_CELL.png`.
 
 ## Set-up
 
-The project runs on a machine with ngspice, KLayout, Magic, Netgen, the IHP
-SG13G2 kit under `$PDK_ROOT` and the `signoff` command installed. `signoff` is
-the project's sign-off tool and is needed for every simulation, DRC, LVS and
-extraction. The error budget needs scipy, which the testbenches' `python3`
-must import. Set up with:
+The project runs on a machine with ngspice, KLayout, Magic, Netgen, OpenVAF,
+the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command installed.
+`signoff` is the project's sign-off tool and is needed for every simulation,
+DRC, LVS and extraction. The error budget and the model fit need numpy and
+scipy, which the testbenches' `python3` must import, and the plots need
+matplotlib. Set up with:
 
 ```
 export PDK_ROOT=/opt/pdk
@@ -138,9 +118,16 @@ export PATH=$PWD/build/venv/bin:$PATH
 |---|---|
 | `make sim` | every testbench at the typical corner through `signoff sim`, then the table of results (`CORNER=slow_cold` for another corner) |
 | `make test` | the Python tests, the layouts, then `signoff run` on each configuration in `signoff/` |
-| `make layout` | builds `build/gds/CELL.gds` from each script in `layout/` |
+| `make layout` | builds `build/gds/CELL.gds` from each script in `layout/`, the top cell `frontend` last |
 | `make layout-png` | regenerates the layout pictures `doc/layout_CELL.png` |
+| `make model` | compiles `model/frontend.va` into `build/model/frontend.osdi` with OpenVAF |
+| `make wander` | 2^18 bits of PRBS31 through the model at every corner, written to `doc/wander.rst` |
+| `make plots` | the datasheet's curves `doc/plot_*.png`, from the run folders of `signoff run signoff/frontend.toml` and of `signoff sim signoff/frontend.toml psrr --samples 0` |
 | `make pattern` | regenerates the PRBS7 source `benches/prbs7_data.inc` |
+
+`python3 scripts/datasheet_tables.py --commit HASH` writes `doc/results.rst`
+from the run folders of `signoff run` on every configuration and of the
+`psrr` testbench at every corner.
 
 `make test` is the test command that CI runs. The last line of `signoff run`
 is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
@@ -156,15 +143,17 @@ capacitance, and each output carries the sampler's 100 fF.
 | Testbench | What it runs | Figures |
 |---|---|---|
 | `ac` | AC at means of 0, 100 and 200 uA | zt_dbohm (100 MHz), bw_ghz, hp_khz, tia_peaking_db, tia_peaking_hf_db (above 100 MHz) |
-| `noise` | .noise at 200 uA, 1 kHz to 2 GHz, over the mid-band transimpedance | in_rms_ua, onoise_total_uv, zt_ohm |
+| `noise` | .noise at 200 uA, 1 kHz to 2 GHz, over the mid-band transimpedance, then the devices' integrated noise summed by group (`kimtia/noise_groups.py`) | in_rms_ua, onoise_total_uv, zt_ohm, in_GROUP_ua, poly_resistors, silent_poly_resistors |
 | `eye` | PRBS7 on a 100 uA mean, one settling period and two judged ones | eye_mv, errors, power_mw, op_offset_mv |
 | `function` | the same pattern on 20 and 180 uA means | errors, eye_min_mv, op_offset_mv_20u, op_offset_mv_180u |
 | `offset` | operating points from 0 to 200 uA in 25 uA steps | offset_mv |
-| `loop` | return ratio through a probe between the OTA output and the sink gate, at 0, 100 and 200 uA | pm_deg, crossover_khz |
+| `loop` | return ratio through a probe between the OTA output and the sink gate, at 0, 100 and 200 uA, on `frontend_open`, a wrapper of the extracted leaf cells without the top-level routes | pm_deg, crossover_khz |
 | `startup` | 1 us supply ramp at 0 and 200 uA, mean steps from 0 to 200 uA and back | settle_us |
 | `replica` | AC current into the replica input, lowpass load | peaking_db |
 | `range` | sink gate in the front end against the OTA output range | see `doc/sink_range.rst` |
 | `budget` | command testbench: the `noise`, `eye` and `offset` decks at one corner, into the error budget | sensitivity_dbm, noise_uv, zt_ohm, eye_mv, isi, offset_mv, oma_uw |
+| `model` | command testbench: block runs of the sink, tia, s2d, input, OTA and noise at a 100 uA mean (noise at 200 uA), a pole-pair fit to the combined tia and s2d response, then the compiled model and the whole front end in AC | bw_error_pct, fit_error_pct, zt0_dbohm, f0_ghz, q, delay_ps, hp_khz, in_density_pa, cin_ff, bw_model_ghz, bw_circuit_ghz, frontend_transistors, frontend_wiring_ff |
+| `psrr` | AC on VDD at a 100 uA mean, 1 kHz to 10 GHz (no row) | supply_gain_1mhz_db, supply_gain_100mhz_db, supply_gain_1ghz_db, supply_gain_max_db |
 
 The eye measurement (`kimtia/eye.py`) folds the differential output at one
 unit interval, picks the sampling phase with the widest opening and counts
@@ -183,7 +172,9 @@ another offset.
 
 ## Documents
 
-- `doc/design_review.rst`: the findings of the design review and what covers each.
+- `doc/datasheet.rst`: the reference manual, with `doc/results.rst` (tables of the last recorded run) and the plots `doc/plot_*.png`.
+- `doc/wander.rst`: the baseline-wander record of the model.
+- `doc/design_review.rst`: the findings of the design review and what covers each, and the planted faults.
 - `doc/failures.rst`: design failures met while sizing, with cause and fix.
 - `doc/sink_range.rst`: sink gate voltage against the OTA output range at every corner.
-- `doc/layout_CELL.png`: the drawn cells, written by `scripts/layout_png.py` through `make layout-png`.
+- `doc/layout_CELL.png`: the drawn cells and the top cell, written by `scripts/layout_png.py` through `make layout-png`.
