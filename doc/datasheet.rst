@@ -189,8 +189,8 @@ settles within 15 mV in under 25 us at every corner.
 
 The loop's high-pass makes the baseline wander with long runs of equal bits.
 ``make wander`` runs 2^18 bits of PRBS31 through the model at each corner and
-records the drift of the eye centre and the eye against run length in
-``doc/wander.rst``. The centre drifts by under 2 mV and the eye closes by
+records the drift of the eye centre and the eye against run length (see
+`Baseline wander`_). The centre drifts by under 2 mV and the eye closes by
 about 2 mV over the segment at every corner.
 
 Model
@@ -236,3 +236,5 @@ The top and each cell pass the kit's DRC and match their schematics in LVS
 (see `Drawn cells`_). Antenna and density rules are not run.
 
 .. include:: results.rst
+
+.. include:: wander.rst

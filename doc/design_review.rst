@@ -187,14 +187,18 @@ project, with first lines that say it is a deliberate test bug.
        The model moves with it: Zt0 from 61.58 to 68.19 dBOhm, f0 from 1.395
        to 1.031 GHz and the high-pass corner from 81.8 to 174.8 kHz at
        slow_cold (``model`` testbench on a patched copy of commit 074c3ad).
-     - The bandwidth row, 1.229 GHz at slow_cold against 1.4 GHz (``ac``
-       testbench on a patched copy of the tree of commit b07a891).
+     - The bandwidth row in the faults check of ``signoff run
+       signoff/frontend.toml`` (commit 342bc1f). The ``ac`` testbench on a
+       patched copy of the tree of commit b07a891 gave 1.229 GHz at
+       slow_cold against 1.4 GHz.
    * - ``ota_inputs_swapped`` in ``signoff/frontend.toml``
      - The offset-loop transconductor's inputs are exchanged at the top level,
        in the schematic and in the drawn routes alike, so LVS still matches
        and the loop has positive feedback.
-     - The offset row, 483.8 mV at typical against 15 mV (``offset``
-       testbench on a patched copy of the tree of commit b07a891).
+     - The offset row in the faults check of ``signoff run
+       signoff/frontend.toml`` (commit 342bc1f). The ``offset`` testbench on a
+       patched copy of the tree of commit b07a891 gave 483.8 mV at typical
+       against 15 mV.
 
 A slip that only the extracted bandwidth would see was tried first and
 dropped, because no realistic one is caught at every corner. IN drawn on

@@ -117,7 +117,7 @@ export PATH=$PWD/build/venv/bin:$PATH
 | Command | What it does |
 |---|---|
 | `make sim` | every testbench at the typical corner through `signoff sim`, then the table of results (`CORNER=slow_cold` for another corner) |
-| `make test` | the Python tests, the layouts, then `signoff run` on each configuration in `signoff/` |
+| `make test` | the model, the Python tests, the layouts, then `signoff run` on each configuration in `signoff/` |
 | `make layout` | builds `build/gds/CELL.gds` from each script in `layout/`, the top cell `frontend` last |
 | `make layout-png` | regenerates the layout pictures `doc/layout_CELL.png` |
 | `make model` | compiles `model/frontend.va` into `build/model/frontend.osdi` with OpenVAF |
