@@ -1,6 +1,5 @@
 """Error budget testbench: runs the noise, eye and offset testbenches at one corner and feeds the budget."""
 
-import math
 import os
 import sys
 from pathlib import Path
@@ -14,17 +13,11 @@ DECKS = {
     "offset": "benches/offset.sp",
 }
 SimulationError = spice.SimulationError
+need = spice.need
 
 
 def simulate(bench, folder, header, netlist):
     return spice.run(spice.deck_text(ROOT / DECKS[bench], (header, netlist)), folder, bench)
-
-
-def need(figures, name, bench):
-    value = figures.get(name)
-    if value is None or not math.isfinite(value):
-        raise SimulationError(f"{bench}: no finite '{name} = number' in its output")
-    return value
 
 
 def main():

@@ -22,6 +22,7 @@ OTA_CAP_AT = 10e3
 INPUT_CAP_AT = 100e6
 
 SimulationError = spice.SimulationError
+need = spice.need
 
 
 def top_extraction(netlist):
@@ -62,13 +63,6 @@ def simulate(name, folder, includes, suffix="", **parameters):
         data.unlink()
     text = spice.deck_text(ROOT / "benches" / f"{name}.sp", includes, parameters)
     return spice.run(text, folder, name + suffix)
-
-
-def need(figures, name, deck):
-    value = figures.get(name)
-    if value is None or not math.isfinite(value):
-        raise SimulationError(f"{deck}: no finite '{name} = number' in its output")
-    return value
 
 
 def nearest(frequency, at):

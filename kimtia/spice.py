@@ -1,5 +1,6 @@
 """Runs an ngspice deck in a run folder and reads the figures that it prints."""
 
+import math
 import os
 import re
 import subprocess
@@ -52,3 +53,11 @@ def run(text, folder, stem):
             except ValueError:
                 pass
     return figures
+
+
+def need(figures, name, deck):
+    """A finite figure that the deck must have printed."""
+    value = figures.get(name)
+    if value is None or not math.isfinite(value):
+        raise SimulationError(f"{deck}: no finite '{name} = number' in its output")
+    return value

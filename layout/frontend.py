@@ -20,8 +20,11 @@ CUTS = {("Metal1", "Metal2"): VIA1, ("Metal2", "Metal3"): VIA2, ("Metal3", "Meta
 ORDER = ["Metal1", "Metal2", "Metal3", "Metal4"]
 
 
-def leaf(name, x, y):
-    """The drawn cell from its own GDS, placed with its port labels removed so that only the top names nets."""
+def leaf(name, x, y, mirror=False):
+    """The drawn cell from its own GDS, placed with its port labels removed so that only the top names nets.
+
+    A mirrored cell is flipped about its bottom edge, so its top lies at y.
+    """
     cell = layout.cell(name)
     if cell is None:
         source = pya.Layout()
@@ -33,7 +36,8 @@ def leaf(name, x, y):
                 shapes = layout.cell(child).shapes(index)
                 for text in [shape for shape in shapes.each() if shape.is_text()]:
                     shapes.erase(text)
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
+    flip = pya.DTrans.M0 if mirror else pya.DTrans.R0
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(flip, pya.DVector(x, y))))
 
 
 def box(layer, x1, y1, x2, y2):
@@ -66,15 +70,6 @@ def label(layer, name, x, y):
     top.shapes(LAYERS[layer]).insert(pya.DText(name, pya.DTrans(pya.DVector(x, y))))
 
 
-def placed(name, x, y, mirror=False):
-    """A drawn cell; mirrored cells are flipped about their bottom edge and placed with their top at y."""
-    leaf(name, x, y)
-    if mirror:
-        instance = list(top.each_inst())[-1]
-        instance.transform(pya.DTrans(pya.DTrans.M0))
-        instance.transform(pya.DTrans(pya.DVector(0, 2 * y)))
-
-
 # rows: signal path at the bottom, low-pass pair in the middle, bias and ota on top
 TOP_ROW = 60.6
 MIDDLE_ROW = 27.5
@@ -85,8 +80,8 @@ leaf("dcoc_sink", 1.95, 0.0)
 leaf("tia", 20.0, 0.0)
 leaf("s2d", 37.24, 6.0)
 leaf("tia_replica", 20.0, 13.5)
-placed("lowpass", -1.0, MIDDLE_TOP, mirror=True)
-placed("lowpass", 32.0, MIDDLE_TOP, mirror=True)
+leaf("lowpass", -1.0, MIDDLE_TOP, mirror=True)
+leaf("lowpass", 32.0, MIDDLE_TOP, mirror=True)
 leaf("bias", -9.0, TOP_ROW)
 leaf("dcoc_ota", 46.6, TOP_ROW)
 

@@ -4,16 +4,14 @@
 import argparse
 import csv
 import json
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from kimtia import budget  # noqa: E402
+from kimtia import budget, spice  # noqa: E402
 
 CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold")
 CELLS = ("tia", "tia_replica", "dcoc_sink", "s2d", "dcoc_ota", "lowpass", "bias")
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 ROWS = (
     ("transimpedance", "transimpedance (dBOhm)", "at least 60", 2),
     ("bandwidth", "bandwidth (GHz)", "at least 1.4", 3),
@@ -57,7 +55,7 @@ def figures(path):
         raise TableError(f"no {path}")
     found = {}
     for line in path.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line)
+        match = spice.FIGURE.match(line)
         if match:
             try:
                 found[match.group(1)] = float(match.group(2))
