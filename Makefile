@@ -3,7 +3,7 @@ BENCHES := ac noise eye function offset loop startup replica range budget model
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test pytest signoff pattern table layout layout-png model wander plots $(addprefix sim-,$(BENCHES))
+.PHONY: all sim test pytest signoff pattern table layout layout-png model wander plots crossed $(addprefix sim-,$(BENCHES))
 
 all: sim
 
@@ -74,3 +74,17 @@ plots:
 # long prbs31 record through the model at every corner, written to doc/wander.rst
 wander: model
 	$(PYTHON) -m kimtia.wander
+
+# the block testbenches at the crossed corners of corners/crossed.toml, outside CI,
+# with 30 mismatch seeds for the offset; doc/crossed.rst names the commit it ran on.
+# signoff sim exits non-zero when a row is missed, so the runs go on and the table
+# marks each miss; the table writer fails where a run left no figure.
+CROSSED_BENCHES := ac noise eye function offset loop startup replica range
+
+crossed: layout
+	@corners=$$($(PYTHON) scripts/crossed_table.py --corners) || exit 1; \
+	for bench in $(CROSSED_BENCHES); do \
+	  signoff sim corners/crossed.toml $$bench --corner $$corners --samples 30 || \
+	    echo "crossed: $$bench missed a row or failed a run"; \
+	done
+	$(PYTHON) scripts/crossed_table.py --commit $$(git rev-parse --short HEAD)

@@ -5,8 +5,8 @@ xmsig OUTP SIG srcp VSS sg13_lv_nmos w=66u l=0.3u ng=12    ; 20 um2 for offset, 
 xmref OUTN REF srcn VSS sg13_lv_nmos w=66u l=0.3u ng=12    ; twin of xmsig
 
 * loads
-xrloadp VDD OUTP VSS rppd w=6u l=8.15u b=0                 ; 400 ohm at wcs for gain 1.6, wide for matching
-xrloadn VDD OUTN VSS rppd w=6u l=8.15u b=0                 ; twin of xrloadp
+xrloadp VDD OUTP VSS rppd w=6u l=8.6u b=0                  ; 420 ohm at wcs, 350 at bcs; longer drives the pair into triode at ff, 100 c, 1.32 v
+xrloadn VDD OUTN VSS rppd w=6u l=8.6u b=0                  ; twin of xrloadp
 
 * tails
 xrtailp srcp VSS VSS rppd w=10u l=2.2u b=0                 ; 70 ohm, about 35 mv drop at slow_cold

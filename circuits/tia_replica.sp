@@ -7,6 +7,6 @@ XMN OUT IN VSS VSS sg13_lv_nmos w=15u l=0.3u ng=5     ; half the tia nmos, same 
 * feedback
 * Two tia resistor units are placed in series, so the contact resistance
 * doubles too and the output stays at the tia vm.
-XRF1 IN MID VSS rppd w=1u l=2.9u b=0
-XRF2 MID OUT VSS rppd w=1u l=2.9u b=0
+XRF1 IN MID VSS rppd w=1u l=3.3u b=0
+XRF2 MID OUT VSS rppd w=1u l=3.3u b=0
 .ends tia_replica

@@ -193,3 +193,25 @@ Fault builds collided in the PCell library
    after loading, so one KLayout run found the other's file gone and the
    fault's build failed, which counts as no catch. Each layout build now runs
    KLayout with a temporary folder of its own.
+
+Transimpedance under 60 dBOhm with slow transistors and fast poly
+   The crossed corners of ``corners/crossed.toml`` pair slow transistors at
+   1.08 V with bcs poly, whose sheet resistance is 18 % under wcs. RF and the
+   S2D loads both fall with it while the inverter and the S2D pair are at
+   their weakest, and the extracted front end gave 58.76 dBOhm at ss, 0 C,
+   1.08 V, bcs (59.12 at 100 C), under the specification's 60. The locked
+   corners never meet this case, because they pair slow transistors with
+   wcs poly. Tried on the schematic at every crossed corner: the S2D loads
+   alone at 10 um long reach 60.3 dBOhm but put the pair in triode at ff,
+   100 C, 1.32 V (57.9 dBOhm there); a 100 um pair does the same (56.0); a
+   0.13 um pair loses gain to the reverse short-channel effect (55.3); a
+   0.45 um pair gains nothing. RF is now 3.3 um long (0.92 kOhm at typical)
+   and the S2D loads 8.6 um (0.42 kOhm at wcs), which gives 60.42 dBOhm there
+   on the schematic, with 1.676 GHz at slow_cold. The case is kept as the
+   corner ss_0c_1v08_bcs of ``signoff/frontend.toml``.
+
+Drawn RF pushed the top-level nBuLay gap under 1.5 um
+   The longer RF widens the TIA cell by 0.4 um to the left, and the top
+   level's DRC found the TIA's and the sink's n-well tie rows 1.17 um apart
+   in nBuLay (rule NBL.b). The sink and its two gate routes now sit 0.4 um
+   further left.

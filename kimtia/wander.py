@@ -13,7 +13,7 @@ import numpy as np
 from kimtia import eye, model_bench, model_fit, prbs
 
 ROOT = model_bench.ROOT
-CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold")
+CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold", "ss_0c_1v08_bcs")
 BITS = 1 << 18
 MEAN = 100e-6
 SKIP = 64

@@ -76,7 +76,7 @@ MIDDLE_ROW = 27.5
 LOWPASS_HEIGHT = 28.85
 MIDDLE_TOP = MIDDLE_ROW + LOWPASS_HEIGHT
 
-leaf("dcoc_sink", 1.95, 0.0)
+leaf("dcoc_sink", 1.55, 0.0)
 leaf("tia", 20.0, 0.0)
 leaf("s2d", 37.24, 6.0)
 leaf("tia_replica", 20.0, 13.5)
@@ -147,9 +147,9 @@ box("Metal3", CTRL_LANE[0], 57.7, 85.5, 58.1)
 box("Metal4", CTRL_LANE[0], -0.6, CTRL_LANE[1], 58.1)
 via("Metal3", "Metal4", CTRL_LANE[0], 57.7, CTRL_LANE[1], 58.1)
 via("Metal3", "Metal4", CTRL_LANE[0], -0.6, CTRL_LANE[1], -0.2)
-box("Metal3", CTRL_LANE[0], -0.6, 1.05, -0.2)
-box("Metal2", 0.57, -0.6, 1.05, -0.2)
-via("Metal2", "Metal3", 0.61, -0.6, 1.01, -0.2)
+box("Metal3", CTRL_LANE[0], -0.6, 0.65, -0.2)
+box("Metal2", 0.17, -0.6, 0.65, -0.2)
+via("Metal2", "Metal3", 0.21, -0.6, 0.61, -0.2)
 label("Metal3", "ctrl", -2.0, -0.4)
 
 # pbias: bias output down the left edge to the 20 uA source gate
@@ -160,8 +160,8 @@ box("Metal3", PBIAS_LANE[0], 58.5, 30.0, 58.9)
 box("Metal4", PBIAS_LANE[0], 8.0, PBIAS_LANE[1], 58.9)
 via("Metal3", "Metal4", PBIAS_LANE[0], 58.5, PBIAS_LANE[1], 58.9)
 via("Metal3", "Metal4", PBIAS_LANE[0], 8.0, PBIAS_LANE[1], 8.4)
-box("Metal3", PBIAS_LANE[0], 8.0, 0.41, 8.4)
-via("Metal1", "Metal3", -0.05, 8.0, 0.41, 8.4)
+box("Metal3", PBIAS_LANE[0], 8.0, 0.01, 8.4)
+via("Metal1", "Metal3", -0.45, 8.0, 0.01, 8.4)
 
 # nbias: bias to the ota tail, across the gap between them
 via("Metal2", "Metal3", 43.9, TOP_ROW + 9.14, 44.3, TOP_ROW + 9.54)

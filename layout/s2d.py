@@ -60,7 +60,7 @@ OUTP = (6.0, 6.7)
 OUTN = (8.7, 9.4)
 SIG = (-1.2, -0.8)
 REF = (-3.4, -3.0)
-LOAD_Y = 10.6
+LOAD_Y = 10.15
 VDD_RAIL = (18.9, 19.9)
 TAIL_Y = -7.0
 VSS_RAIL = (-8.4, -7.2)
@@ -115,7 +115,7 @@ box(METAL2, LEFT, REF[0], PATTERN.rindex("B") * PITCH + 1.03, REF[1])
 # loads, split and interleaved
 for offset, bus in ((-6.6, OUTP), (-2.2, OUTN), (2.2, OUTN), (6.6, OUTP)):
     x = CENTER + offset
-    place("rppd", {"w": "3u", "l": "8.15u", "b": 0}, x - 1.5, LOAD_Y)
+    place("rppd", {"w": "3u", "l": "8.6u", "b": 0}, x - 1.5, LOAD_Y)
     box(METAL1, x - 0.35, bus[0], x + 0.35, LOAD_Y - 0.13)
     vias(VIA1, x - 0.35, bus[0] + 0.05, x + 0.35, bus[1] - 0.05)
 

@@ -83,7 +83,7 @@ for bottom, top_edge in (pmos_strap, nmos_strap):
     gate_contacts.append(y)
 
 # feedback resistor level with the out bus, left of the well ties
-rf = place("rppd", {"w": "1u", "l": "2.9u", "b": "0"}, -3.11, sum(bus) / 2 - 0.5, rotate=True)
+rf = place("rppd", {"w": "1u", "l": "3.3u", "b": "0"}, -3.11, sum(bus) / 2 - 0.5, rotate=True)
 rf_in, rf_out = boxes(rf, METAL1)[0], boxes(rf, METAL1)[-1]
 rect(METAL1, rf_out.left, bus[0], pmos_active.right + 2.0, bus[1])
 

@@ -83,8 +83,8 @@ for bottom, top_edge in (pmos_strap, nmos_strap):
     gate_contacts.append(y)
 
 # two tia resistor units side by side, joined at the far end
-rf_out = place("rppd", {"w": "1u", "l": "2.9u", "b": "0"}, -3.11, sum(bus) / 2 - 0.5, rotate=True)
-rf_in = place("rppd", {"w": "1u", "l": "2.9u", "b": "0"}, -3.11, sum(bus) / 2 + 1.4, rotate=True)
+rf_out = place("rppd", {"w": "1u", "l": "3.3u", "b": "0"}, -3.11, sum(bus) / 2 - 0.5, rotate=True)
+rf_in = place("rppd", {"w": "1u", "l": "3.3u", "b": "0"}, -3.11, sum(bus) / 2 + 1.4, rotate=True)
 mid_low, out_end = boxes(rf_out, METAL1)[0], boxes(rf_out, METAL1)[-1]
 mid_high, in_end = boxes(rf_in, METAL1)[0], boxes(rf_in, METAL1)[-1]
 rect(METAL1, out_end.left, bus[0], pmos_active.right + 2.0, bus[1])

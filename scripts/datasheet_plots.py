@@ -17,7 +17,7 @@ RUNS = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff")
 RUN = RUNS / "frontend" / "spec"
 SUPPLY_RUN = RUNS / "frontend.sim.psrr" / "spec"
 DOC = Path(sys.argv[2] if len(sys.argv) > 2 else "doc")
-CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold")
+CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold", "ss_0c_1v08_bcs")
 SIZE = (6.0, 3.6)
 
 
@@ -42,7 +42,7 @@ def save(figure, name):
 
 def transimpedance():
     figure, axes = plt.subplots(figsize=SIZE)
-    for corner in ("slow_cold", "typical", "fast_cold"):
+    for corner in ("slow_cold", "ss_0c_1v08_bcs", "typical", "fast_cold"):
         curve = table(RUN / "ac" / corner / "zt_100u")
         axes.semilogx(curve["frequency"], 20 * np.log10(curve["zt"]), label=corner)
     axes.set_xlim(1e4, 2e10)
