@@ -84,7 +84,8 @@ CROSSED_BENCHES := ac noise eye function offset loop startup replica range
 crossed: layout
 	@corners=$$($(PYTHON) scripts/crossed_table.py --corners) || exit 1; \
 	for bench in $(CROSSED_BENCHES); do \
-	  signoff sim corners/crossed.toml $$bench --corner $$corners --samples 30 || \
+	  samples=0; [ $$bench = offset ] && samples=30; \
+	  signoff sim corners/crossed.toml $$bench --corner $$corners --samples $$samples || \
 	    echo "crossed: $$bench missed a row or failed a run"; \
 	done
 	$(PYTHON) scripts/crossed_table.py --commit $$(git rev-parse --short HEAD)

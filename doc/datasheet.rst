@@ -43,7 +43,7 @@ Block diagram
      - Main devices
    * - tia
      - shunt-feedback inverter TIA, self-biased at its switching threshold VM
-     - PMOS 80 um, NMOS 30 um, rppd RF of about 0.82 kOhm
+     - PMOS 80 um, NMOS 30 um, rppd RF of about 0.92 kOhm
    * - tia_replica
      - zero-signal reference at the same VM
      - the tia at half width with twice RF
@@ -101,7 +101,8 @@ Operating conditions
 The front end is specified with a photodiode of 1 A/W, 150 fF of junction
 capacitance and 100 fF of pad and ESD on IN, a 100 fF sampler on each
 output and 20 uA into IBIAS. The data are PRBS7 at 2.5 Gb/s with 50 ps edges.
-It is judged at four corners of the kit's models.
+It is judged at the four locked corners of the kit's models and at one
+crossing of them, ss_0c_1v08_bcs, where the transimpedance is lowest.
 
 =========  =======  ===========  ===========  ===================
 Corner     Process  VDD (V)      Temp (C)     Resistors and MIM
@@ -111,6 +112,16 @@ slow_cold  ss       1.08         0            wcs
 slow_hot   ss       1.08         100          wcs
 fast_cold  ff       1.32         0            bcs
 =========  =======  ===========  ===========  ===================
+
+==============  =======  ===========  ===========  ===================
+Crossing        Process  VDD (V)      Temp (C)     Resistors and MIM
+==============  =======  ===========  ===========  ===================
+ss_0c_1v08_bcs  ss       1.08         0            bcs
+==============  =======  ===========  ===========  ===================
+
+``make crossed`` runs the block testbenches at 21 more crossings of process,
+supply, temperature and passives, outside CI, and ``doc/crossed.rst``
+records the figures with each miss marked.
 
 Every testbench starts from the operating point at its mean photocurrent.
 The input is a DC source at the mean plus a data source that is exactly zero
@@ -139,7 +150,7 @@ regulator for each channel would hold it, and is not part of this design.
 The offset loop rejects supply disturbances below about 100 kHz, because the
 reference and the TIA output move together there. From about 1 MHz, where
 the reference low-pass holds the reference still, the supply reaches the
-differential output at -4 to 0 dB, rising to a peak of 7 to 13 dB between 1
+differential output at -7 to 0 dB, rising to a peak of 6 to 13 dB between 1
 and 3 GHz, because the inverter's VM follows VDD (see `Supply to
 differential output`_). The front end needs a quiet supply, and the
 regulator above would also serve here.
@@ -167,15 +178,16 @@ the ISI from the eye (ISI = 1 - eye / (40 uA x Zt0)) and the residual output
 offset Vos, and solves 0.5 [Q((s - Vos)/sigma) + Q((s + Vos)/sigma)] = 1e-12
 with s = OMA x Zt0 x (1 - ISI)/2. OMA is optical power at 1 A/W. The stretch
 row uses each corner's own residual offset. At the largest offset of the 30
-mismatch samples, the sensitivity misses -18 dBm at slow_cold and slow_hot
-(see `Sensitivity by corner`_), because offset dominates the penalty there.
+mismatch samples, the sensitivity misses -18 dBm at ss_0c_1v08_bcs
+(see `Sensitivity by corner`_), where the transimpedance is lowest, so the
+offset takes the largest share of the signal.
 
 Offset cancellation loop
 ------------------------
 
 The loop holds the average TIA output at the replica's output. Its unity-gain
-frequency is the high-pass corner of the front end, from about 60 kHz at
-slow_hot to about 120 kHz at fast_cold. The averaging pole sits far above
+frequency is the high-pass corner of the front end, from about 70 kHz at
+slow_hot to about 135 kHz at fast_cold. The averaging pole sits far above
 the crossover, so the phase margin stays near 80 deg at every mean and
 corner.
 
@@ -210,10 +222,10 @@ the integrator capacitance, and the noise from the TIA and sink at 200 uA.
 It then compares the model's bandwidth with the extracted front end's (see
 `Model parameters`_). The model leaves out the delay of the poles far above
 the band, offset, supply dependence and large-signal limiting. Its noise
-covers the TIA, the sink and the bias devices only, so it reads about 18 %
+covers the TIA, the sink and the bias devices only, so it reads about 16 %
 below the front end's input noise at slow_hot, and its high-pass corner,
 which leaves out the averaging low-pass and the OTA's finite gain, reads
-10 to 18 % above the circuit's at a 100 uA mean.
+11 to 20 % above the circuit's at a 100 uA mean.
 
 Layout
 ------

@@ -44,35 +44,41 @@ manual is `doc/datasheet.rst`.
 
 Every row of the specification is met at every corner on the drawn front
 end, extracted as one cell with its top-level routes, and every configuration
-in `signoff/` ends in SIGNOFF PASS (`signoff run` on commit 342bc1f). The
-worst corner of each row:
+in `signoff/` ends in SIGNOFF PASS (`signoff run` on commit 77f8fc9). Besides
+the four locked corners, `signoff/frontend.toml` runs the crossing
+ss_0c_1v08_bcs (slow transistors at 1.08 V and 0 C with fast poly and MIM),
+where the transimpedance is lowest. The worst corner of each row:
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
-| transimpedance | at least 60 dBOhm | 61.53 dBOhm | slow_cold | extracted top |
-| bandwidth | at least 1.4 GHz | 1.680 GHz | slow_cold | extracted top |
-| input noise at 200 uA | at most 1.2 uA | 0.466 uA | slow_hot | extracted top |
-| eye, 40 uA peak-to-peak | at least 25 mV | 47.5 mV | slow_cold | extracted top |
-| offset, 0 to 200 uA | at most 15 mV | 2.30 mV | slow_hot | extracted top |
-| offset, 30 mismatch samples | at most 15 mV | 6.93 mV | slow_cold | extracted top |
-| loop phase margin | at least 60 deg | 77.9 deg | slow_cold | extracted top |
-| power | at most 9 mW at typical | 5.28 mW | typical | extracted top |
+| transimpedance | at least 60 dBOhm | 60.39 dBOhm | ss_0c_1v08_bcs | extracted top |
+| bandwidth | at least 1.4 GHz | 1.578 GHz | slow_cold | extracted top |
+| input noise at 200 uA | at most 1.2 uA | 0.424 uA | slow_hot | extracted top |
+| eye, 40 uA peak-to-peak | at least 25 mV | 41.8 mV | ss_0c_1v08_bcs | extracted top |
+| offset, 0 to 200 uA | at most 15 mV | 2.41 mV | slow_hot | extracted top |
+| offset, 30 mismatch samples | at most 15 mV | 5.99 mV | slow_cold | extracted top |
+| loop phase margin | at least 60 deg | 76.2 deg | slow_cold | extracted top |
+| power | at most 9 mW at typical | 5.27 mW | typical | extracted top |
 | function | 0 errors | 0 | every corner | extracted top |
-| TIA peaking | at most 2 dB | 0.73 dB | fast_cold | extracted top |
+| TIA peaking | at most 2 dB | 0.83 dB | fast_cold | extracted top |
 | replica peaking | at most 2 dB | 0.00 dB | every corner | extracted top |
-| start-up and settling | at most 100 us | 23.7 us | slow_cold | extracted top |
-| model bandwidth error | at most 15 % | 1.59 % | fast_cold | model against extracted top |
-| sensitivity, stretch | at most -18 dBm | -19.90 dBm | slow_hot | error budget on extracted top |
-| high-pass corner, stretch | at most 200 kHz | 122.3 kHz | fast_cold | extracted top |
+| start-up and settling | at most 100 us | 22.3 us | slow_cold | extracted top |
+| model bandwidth error | at most 15 % | 1.83 % | fast_cold | model against extracted top |
+| sensitivity, stretch | at most -18 dBm | -20.37 dBm | slow_hot | error budget on extracted top |
+| high-pass corner, stretch | at most 200 kHz | 135.7 kHz | fast_cold | extracted top |
 
-Power is 1.62 mW at slow_cold and 10.97 mW at fast_cold, because the inverter
+Power is 1.62 mW at slow_cold and 10.93 mW at fast_cold, because the inverter
 and the S2D are biased by VM alone, and only typical is limited. At the
-largest mismatch offset (6.93 mV) the error budget gives -17.59 dBm at
-slow_cold and -17.50 dBm at slow_hot, short of the stretch -18 dBm. Every
-corner's figures, the noise contributors, the supply rejection, the model's
-parameters and the drawn cells are in `doc/results.rst`, written by
-`scripts/datasheet_tables.py` from the same runs, and `doc/datasheet.rst`
-describes them.
+largest mismatch offset (5.99 mV) the error budget gives -18.65 dBm at
+slow_cold, -18.52 dBm at slow_hot and -17.59 dBm at ss_0c_1v08_bcs, the last
+short of the stretch -18 dBm. Every corner's figures, the noise contributors,
+the supply rejection, the model's parameters and the drawn cells are in
+`doc/results.rst`, written by `scripts/datasheet_tables.py` from the same
+runs, and `doc/datasheet.rst` describes them.
+
+`make crossed` runs the block testbenches outside CI at 21 more crossings of
+process, supply, temperature and passives (`corners/crossed.toml`), and
+`doc/crossed.rst` records what it gave, misses included.
 
 The planted faults are caught: `rf_width` (the TIA feedback resistor entered
 and drawn at half width) fails the bandwidth row and moves the model's Zt0,
@@ -122,6 +128,7 @@ export PATH=$PWD/build/venv/bin:$PATH
 | `make layout-png` | regenerates the layout pictures `doc/layout_CELL.png` |
 | `make model` | compiles `model/frontend.va` into `build/model/frontend.osdi` with OpenVAF |
 | `make wander` | 2^18 bits of PRBS31 through the model at every corner, written to `doc/wander.rst` |
+| `make crossed` | the block testbenches at the 25 corners of `corners/crossed.toml`, the offset with 30 mismatch seeds, written to `doc/crossed.rst` (outside CI, about 40 minutes) |
 | `make plots` | the datasheet's curves `doc/plot_*.png`, from the run folders of `signoff run signoff/frontend.toml` and of `signoff sim signoff/frontend.toml psrr --samples 0` |
 | `make pattern` | regenerates the PRBS7 source `benches/prbs7_data.inc` |
 
@@ -176,5 +183,6 @@ another offset.
 - `doc/wander.rst`: the baseline-wander record of the model.
 - `doc/design_review.rst`: the findings of the design review and what covers each, and the planted faults.
 - `doc/failures.rst`: design failures met while sizing, with cause and fix.
-- `doc/sink_range.rst`: sink gate voltage against the OTA output range at every corner.
+- `doc/sink_range.rst`: sink gate voltage against the OTA output range at the four locked corners.
+- `doc/crossed.rst`: the block testbenches at the crossed corners, with the sink margins there, written by `scripts/crossed_table.py` through `make crossed`.
 - `doc/layout_CELL.png`: the drawn cells and the top cell, written by `scripts/layout_png.py` through `make layout-png`.
