@@ -197,13 +197,18 @@ The start-up testbench ramps VDD and IBIAS over 1 us in the dark and with
 200 uA of light, then steps the mean from 0 to 200 uA and back. The output
 settles within 15 mV in under 25 us at every corner.
 
+Beyond the locked corners, with fast NMOS at 100 C, the sink carries its
+dark 20 uA at a gate voltage 17 to 50 mV under the OTA's half-gain floor, so
+the loop works there on a lower OTA gain. It still holds the offset to
+3.74 mV, and to 9.04 mV over 30 mismatch seeds (see `Crossed corners`_).
+
 .. image:: plot_startup_slow_cold.png
 
 The loop's high-pass makes the baseline wander with long runs of equal bits.
 ``make wander`` runs 2^18 bits of PRBS31 through the model at each corner and
 records the drift of the eye centre and the eye against run length (see
-`Baseline wander`_). The centre drifts by under 2 mV and the eye closes by
-about 2 mV over the segment at every corner.
+`Baseline wander`_). The centre drifts by under 2.5 mV and the eye closes by
+1.8 to 2.5 mV over the segment at every corner.
 
 Model
 -----
@@ -250,3 +255,5 @@ The top and each cell pass the kit's DRC and match their schematics in LVS
 .. include:: results.rst
 
 .. include:: wander.rst
+
+.. include:: crossed.rst

@@ -6,7 +6,9 @@ hand calculation only. Each finding below has a failing case, the fix that the
 design carries and the testbench or run that covers it in this repository.
 A second reading of the plan added the finding T1. The first schematic was
 then read cell by cell (F1 to F3), and the plan for the layout, the model and
-the error budget was read by itself (L1 to L4).
+the error budget was read by itself (L1 to L4). Last, the block testbenches
+were run at crossings of the specification's ranges that the locked corners
+leave out (X1 and X2).
 
 .. list-table::
    :header-rows: 1
@@ -162,6 +164,36 @@ the error budget was read by itself (L1 to L4).
        response. The error is printed unsigned and the fit error beside it.
      - ``bw_error_pct`` and ``fit_error_pct`` of the ``model`` testbench at
        every corner.
+   * - X1
+     - Slow transistors at 1.08 V with bcs poly and MIM, a crossing that the
+       locked corners leave out, gave 58.76 dBOhm at 0 C and 59.12 dBOhm at
+       100 C, under 60 dBOhm, because RF and the S2D loads fall with the
+       poly while the inverter and the S2D pair are at their weakest
+       (``ac`` testbench of ``corners/crossed.toml`` on the tree of commit
+       d610a74). Every other row held at all 25 corners.
+     - serious
+     - RF is 3.3 um long (0.92 kOhm at typical) and the S2D loads 8.6 um.
+       The extracted front end gives 60.39 dBOhm there and 1.578 GHz at
+       slow_cold (``signoff run`` on commit 77f8fc9). Longer loads put the
+       S2D pair in triode at ff, 100 C, 1.32 V. The attempts are in
+       ``doc/failures.rst``.
+     - The corner ss_0c_1v08_bcs of ``signoff/frontend.toml``, where every
+       row runs in CI, and ``make crossed`` (``doc/crossed.rst``).
+   * - X2
+     - With fast NMOS at 100 C the sink needs 0.20 to 0.23 V on its gate at
+       0 uA, below the OTA's half-gain floor of 0.24 to 0.26 V: the margin
+       that R1 asks to be 50 mV is -50 to -17 mV at the four ff corners at
+       100 C and at fs, 100 C, and 32 mV at sf, 100 C (``range`` testbench
+       of ``make crossed`` on commit e6d314f). The loop still holds the output: at most 3.74 mV of offset
+       there without mismatch and 9.04 mV over 30 seeds.
+     - minor
+     - None yet. The floor is two stacked saturation voltages of the
+       cascoded mirror at 100 C: a cascode self-bias resistor of half the
+       length lowers it by 10 mV only (schematic ``range`` at every crossed
+       corner). A weaker sink raises the dark gate but takes the high end,
+       where slow_hot keeps 58 mV. The case is listed in
+       ``signoff/pending``.
+     - ``range`` and ``offset`` in ``make crossed`` (``doc/crossed.rst``).
 
 Planted faults
 --------------
@@ -178,27 +210,26 @@ project, with first lines that say it is a deliberate test bug.
      - Caught by
    * - ``rf_length`` in ``signoff/tia.toml``
      - The tia's feedback resistor is drawn 3.6 um long, its length before
-       the resize of F1, while the schematic has 2.9 um.
+       the resize of F1, while the schematic has 3.3 um.
      - ``lvs`` of ``signoff run signoff/tia.toml``, which reports the
        resistor length of XRF against the schematic.
    * - ``rf_width`` in ``signoff/frontend.toml``
      - The TIA feedback resistor is entered and drawn at 0.5 um wide instead
        of 1 um, so RF about doubles. The layout still matches the schematic.
-       The model moves with it: Zt0 from 61.58 to 68.19 dBOhm, f0 from 1.395
-       to 1.031 GHz and the high-pass corner from 81.8 to 174.8 kHz at
-       slow_cold (``model`` testbench on a patched copy of commit 074c3ad).
+       The model moves with it: Zt0 from 63.19 to 69.71 dBOhm, f0 from 1.311
+       to 0.967 GHz and the high-pass corner from 93.8 to 198.6 kHz at
+       slow_cold (``model`` testbench of ``signoff run`` on commit 77f8fc9,
+       and on a patched copy of commit e6d314f).
      - The bandwidth row in the faults check of ``signoff run
-       signoff/frontend.toml`` (commit 342bc1f). The ``ac`` testbench on a
-       patched copy of the tree of commit b07a891 gave 1.229 GHz at
+       signoff/frontend.toml`` (commit 77f8fc9), with 1.139 GHz at
        slow_cold against 1.4 GHz.
    * - ``ota_inputs_swapped`` in ``signoff/frontend.toml``
      - The offset-loop transconductor's inputs are exchanged at the top level,
        in the schematic and in the drawn routes alike, so LVS still matches
        and the loop has positive feedback.
      - The offset row in the faults check of ``signoff run
-       signoff/frontend.toml`` (commit 342bc1f). The ``offset`` testbench on a
-       patched copy of the tree of commit b07a891 gave 483.8 mV at typical
-       against 15 mV.
+       signoff/frontend.toml`` (commit 77f8fc9), with 314 to 657 mV over the
+       five corners against 15 mV.
 
 A slip that only the extracted bandwidth would see was tried first and
 dropped, because no realistic one is caught at every corner. IN drawn on

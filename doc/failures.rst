@@ -215,3 +215,15 @@ Drawn RF pushed the top-level nBuLay gap under 1.5 um
    level's DRC found the TIA's and the sink's n-well tie rows 1.17 um apart
    in nBuLay (rule NBL.b). The sink and its two gate routes now sit 0.4 um
    further left.
+
+Sink gate below the OTA range with fast NMOS at 100 C
+   At the ff and fs crossings at 100 C the sink carries its 20 uA in the
+   dark at 0.20 to 0.23 V on its gate, while the OTA keeps half its gain
+   only down to 0.24 to 0.26 V, because its cascoded mirror stacks two
+   saturation voltages that grow with temperature. The margin is -50 to
+   -17 mV against the 50 mV target (``range`` testbench of ``make crossed``
+   on commit e6d314f). The loop still holds the output: at most 3.74 mV of
+   offset there, and 9.04 mV over 30 mismatch seeds. A cascode self-bias
+   resistor of half the length lowered the floor by 10 mV only, and a
+   weaker sink would take the high end, where slow_hot keeps 58 mV. It is
+   not mended, and stands in ``signoff/pending``.

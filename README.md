@@ -78,17 +78,23 @@ runs, and `doc/datasheet.rst` describes them.
 
 `make crossed` runs the block testbenches outside CI at 21 more crossings of
 process, supply, temperature and passives (`corners/crossed.toml`), and
-`doc/crossed.rst` records what it gave, misses included.
+`doc/crossed.rst` records what it gave, misses included. On commit e6d314f
+every row of the specification held at all 25 corners, and the only figures
+past their bound are the sink-gate margins listed below.
 
 The planted faults are caught: `rf_width` (the TIA feedback resistor entered
 and drawn at half width) fails the bandwidth row and moves the model's Zt0,
 pole pair and high-pass corner, `ota_inputs_swapped` (the transconductor's
 inputs exchanged at the top level) fails the offset row, both in
 `signoff/frontend.toml`, and `rf_length` (the resistor drawn at its old
-length) fails LVS in `signoff/tia.toml`. `signoff/pending` holds one row,
-where `signoff` cannot say in a run's notes that frontend is extracted; the
-`model` testbench stands in and fails unless the front end in its netlist is
-the extraction.
+length) fails LVS in `signoff/tia.toml`.
+
+`signoff/pending` holds two rows. In one, `signoff` cannot say in a run's
+notes that frontend is extracted; the `model` testbench stands in and fails
+unless the front end in its netlist is the extraction. The other is the
+sink-gate margin to the OTA's output range with fast NMOS at 100 C, a
+crossing outside the locked corners, which misses its 50 mV design target
+while the offset rows still hold there (`doc/crossed.rst`).
 
 ## Drawn cells
 
@@ -128,7 +134,7 @@ export PATH=$PWD/build/venv/bin:$PATH
 | `make layout-png` | regenerates the layout pictures `doc/layout_CELL.png` |
 | `make model` | compiles `model/frontend.va` into `build/model/frontend.osdi` with OpenVAF |
 | `make wander` | 2^18 bits of PRBS31 through the model at every corner, written to `doc/wander.rst` |
-| `make crossed` | the block testbenches at the 25 corners of `corners/crossed.toml`, the offset with 30 mismatch seeds, written to `doc/crossed.rst` (outside CI, about 40 minutes) |
+| `make crossed` | the block testbenches at the 25 corners of `corners/crossed.toml`, the offset with 30 mismatch seeds, written to `doc/crossed.rst` (outside CI, about 35 minutes on 8 cores) |
 | `make plots` | the datasheet's curves `doc/plot_*.png`, from the run folders of `signoff run signoff/frontend.toml` and of `signoff sim signoff/frontend.toml psrr --samples 0` |
 | `make pattern` | regenerates the PRBS7 source `benches/prbs7_data.inc` |
 
