@@ -10,10 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
-from kimtia import eye, model_bench, model_fit, prbs
+from kimtia import config, eye, model_bench, model_fit, prbs
 
 ROOT = model_bench.ROOT
-CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold", "ss_0c_1v08_bcs")
+CORNERS = tuple(config.corner_names("signoff/frontend.toml"))
 BITS = 1 << 18
 MEAN = 100e-6
 SKIP = 64

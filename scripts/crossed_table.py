@@ -4,12 +4,14 @@
 # python3 scripts/crossed_table.py --commit HASH [--run build/signoff] [--output doc/crossed.rst]
 # or, for the Makefile, python3 scripts/crossed_table.py --corners (the corner names, with commas)
 import argparse
-import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from datasheet_tables import TableError, figures, need, table  # noqa: E402
+
+from kimtia import config  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "corners" / "crossed.toml"
@@ -37,20 +39,12 @@ LOOP = (
 )
 
 
-def corners(config=CONFIG):
-    """Corner names in the order that the configuration and its included limits file give them."""
-    text = config.read_text()
-    include = re.search(r'^include\s*=\s*"([^"]+)"', text, re.MULTILINE)
-    names = []
-    if include:
-        names += corners(ROOT / include.group(1))
-    blocks = text.split("[[corner]]")[1:]
-    for block in blocks:
-        match = re.search(r'^name\s*=\s*"([^"]+)"', block, re.MULTILINE)
-        if not match:
-            raise TableError(f"{config}: a corner has no name")
-        names.append(match.group(1))
-    return names
+def corners():
+    """Corner names of corners/crossed.toml, the locked ones first."""
+    try:
+        return config.corner_names(CONFIG)
+    except config.ConfigError as error:
+        raise TableError(str(error)) from error
 
 
 def value(run, bench, name, log, corner):

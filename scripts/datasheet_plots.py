@@ -11,13 +11,13 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from kimtia import prbs  # noqa: E402
+from kimtia import config, prbs  # noqa: E402
 
 RUNS = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff")
 RUN = RUNS / "frontend" / "spec"
 SUPPLY_RUN = RUNS / "frontend.sim.psrr" / "spec"
 DOC = Path(sys.argv[2] if len(sys.argv) > 2 else "doc")
-CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold", "ss_0c_1v08_bcs")
+CORNERS = tuple(config.corner_names("signoff/frontend.toml"))
 SIZE = (6.0, 3.6)
 
 

@@ -8,9 +8,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from kimtia import budget, spice  # noqa: E402
+from kimtia import budget, config, spice  # noqa: E402
 
-CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold", "ss_0c_1v08_bcs")
+CORNERS = tuple(config.corner_names("signoff/frontend.toml"))
 CELLS = ("tia", "tia_replica", "dcoc_sink", "s2d", "dcoc_ota", "lowpass", "bias")
 ROWS = (
     ("transimpedance", "transimpedance (dBOhm)", "at least 60", 2),
