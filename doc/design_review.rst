@@ -190,8 +190,9 @@ leave out (X1 and X2).
      - None yet. The floor is two stacked saturation voltages of the
        cascoded mirror at 100 C: a cascode self-bias resistor of half the
        length lowers it by 10 mV only (schematic ``range`` at every crossed
-       corner). A weaker sink raises the dark gate but takes the high end,
-       where slow_hot keeps 58 mV. The case is listed in
+       corner). Resizing the sink only moves margin between the two ends:
+       no size tried gave more than 69 mV for both worst ends together,
+       against 100 mV (``doc/failures.rst``). The case is listed in
        ``signoff/pending``.
      - ``range`` and ``offset`` in ``make crossed`` (``doc/crossed.rst``).
 

@@ -224,6 +224,10 @@ Sink gate below the OTA range with fast NMOS at 100 C
    -17 mV against the 50 mV target (``range`` testbench of ``make crossed``
    on commit e6d314f). The loop still holds the output: at most 3.74 mV of
    offset there, and 9.04 mV over 30 mismatch seeds. A cascode self-bias
-   resistor of half the length lowered the floor by 10 mV only, and a
-   weaker sink would take the high end, where slow_hot keeps 58 mV. It is
-   not mended, and stands in ``signoff/pending``.
+   resistor of half the length lowered the floor by 10 mV only. Resizing
+   the sink moves margin from one end to the other: of the sizes tried
+   (4 to 16 um wide, 0.3 or 0.5 um long, about 70 to 430 Ohm of
+   degeneration), none gave more than 69 mV for the worst low end and the
+   worst high end together, against the 100 mV that the target asks
+   (schematic ``range`` testbench at every crossed corner). It is not
+   mended, and stands in ``signoff/pending``.
