@@ -26,8 +26,9 @@ leave out (X1 and X2).
        source and leave 17 to 97 mV of offset. Sizing at slow_cold hides it.
      - fatal
      - PMOS input pair with an NMOS mirror, replica on the diode side. The
-       sink gate needs 0.2 to 0.65 V at every corner and mean, with 50 mV of
-       margin to the OTA output range.
+       sink gate needs 0.2 to 0.65 V at every locked corner and mean, with
+       50 mV of margin to the OTA output range; X2 is the shortfall at the
+       fast and hot crossings.
      - ``offset`` at 0 uA at every corner, ``loop`` at 0 uA, ``startup``
        at 0 uA and after the 200 to 0 uA step, and the range table in
        ``doc/sink_range.rst``.
