@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from kimtia import prbs
+from kimtia import prbs, spice
 
 PHASE_STEPS = 40
 MAX_LATENCY_UI = 2.0
@@ -27,26 +27,7 @@ class Eye:
 
 def read_waveform(path):
     """Time and differential output from an ngspice wrdata file with one vector."""
-    if not os.path.isfile(path):
-        raise WaveformError(f"{path}: no such waveform")
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if number == 1 and fields[0] == "time":
-                continue
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise WaveformError(f"{path}:{number}: not a number: {line.strip()!r}")
-            if len(values) != 2:
-                raise WaveformError(f"{path}:{number}: expected time and value, got {len(values)} columns")
-            rows.append(values)
-    if len(rows) < 2:
-        raise WaveformError(f"{path}: fewer than two samples")
-    data = np.array(rows)
+    data = spice.read_columns(path, "time", 2, WaveformError)
     time, value = data[:, 0], data[:, 1]
     if np.any(np.diff(time) < 0):
         raise WaveformError(f"{path}: time runs backwards")

@@ -1,11 +1,12 @@
 """Fit of the behavioural model's transimpedance to block responses from ngspice."""
 
 import math
-import os
 from dataclasses import dataclass
 
 import numpy as np
 from scipy.optimize import least_squares
+
+from kimtia import spice
 
 MIDBAND = 100e6
 BAND_LOW = 0.25
@@ -33,27 +34,7 @@ class PolePair:
 
 def read_ac(path, vectors):
     """Frequency and complex vectors from an ngspice wrdata file of an ac run."""
-    if not os.path.isfile(path):
-        raise FitError(f"{path}: no such file")
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if number == 1 and fields[0] == "frequency":
-                continue
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise FitError(f"{path}:{number}: not a number: {line.strip()!r}")
-            if len(values) != 1 + 2 * vectors:
-                raise FitError(f"{path}:{number}: expected frequency and {vectors} complex values, "
-                               f"got {len(values)} columns")
-            rows.append(values)
-    if len(rows) < 2:
-        raise FitError(f"{path}: fewer than two frequencies")
-    data = np.array(rows)
+    data = spice.read_columns(path, "frequency", 1 + 2 * vectors, FitError)
     if not np.all(np.isfinite(data)):
         raise FitError(f"{path}: a value is not finite")
     frequency = data[:, 0]

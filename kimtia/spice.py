@@ -6,6 +6,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 PATH_LINE = re.compile(r"^(\.include|pre_osdi)\s+(\S+)\s*$", re.IGNORECASE)
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -44,8 +46,13 @@ def run(text, folder, stem):
         if line.lstrip().lower().startswith("error"):
             raise SimulationError(f"{stem}: {line.strip()}, see {log}")
 
+    return printed(result.stdout)
+
+
+def printed(text):
+    """The 'name = number' lines of a run's output, the last value of each name; other lines are passed over."""
     figures = {}
-    for line in result.stdout.splitlines():
+    for line in text.splitlines():
         match = FIGURE.match(line)
         if match:
             try:
@@ -53,6 +60,34 @@ def run(text, folder, stem):
             except ValueError:
                 pass
     return figures
+
+
+def read_columns(path, first, columns, error):
+    """Rows of numbers from an ngspice wrdata file, as an array of COLUMNS columns and at least two rows.
+
+    A first line that starts with FIRST is the vector names and is skipped. Anything else that is not
+    a row of COLUMNS numbers raises ERROR.
+    """
+    if not os.path.isfile(path):
+        raise error(f"{path}: no such file")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if number == 1 and fields[0] == first:
+                continue
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise error(f"{path}:{number}: not a number: {line.strip()!r}")
+            if len(values) != columns:
+                raise error(f"{path}:{number}: expected {columns} columns, got {len(values)}")
+            rows.append(values)
+    if len(rows) < 2:
+        raise error(f"{path}: fewer than two rows")
+    return np.array(rows)
 
 
 def need(figures, name, deck):

@@ -53,15 +53,7 @@ def figures(path):
     """The 'name = value' lines that a testbench printed, last value of each name."""
     if not path.is_file():
         raise TableError(f"no {path}")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = spice.FIGURE.match(line)
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return found
+    return spice.printed(path.read_text(errors="replace"))
 
 
 def need(found, name, where):
