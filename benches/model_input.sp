@@ -6,7 +6,9 @@ ibias VDD IBIAS dc 20u
 * input driven and output held at vm, so rf carries no dc current
 vin IN 0 dc {vm} ac 1
 vout tia_out 0 dc {vm}
-xtia VDD 0 IN tia_out tia
+xsupply1 VDD 0 vlocal supply_filter
+xsupply2 VDD 0 vlocal supply_filter
+xtia vlocal 0 IN tia_out tia
 xsink VDD 0 IN CTRL pbias dcoc_sink
 xbias VDD 0 IBIAS nbias pbias bias
 vctrl CTRL 0 dc {ctrl}

@@ -9,8 +9,12 @@ iphoto CATHODE IN dc {mean} ac 1
 cjunction IN CATHODE 150f
 cpad IN 0 100f
 
+* tia on its local supply, as in the front end
+xsupply1 VDD 0 vlocal supply_filter
+xsupply2 VDD 0 vlocal supply_filter
+xtia vlocal 0 IN tia_out tia
+
 * sink at the input, its gate held at the balance point of model_sink
-xtia VDD 0 IN tia_out tia
 xsink VDD 0 IN CTRL pbias dcoc_sink
 xbias VDD 0 IBIAS nbias pbias bias
 vctrl CTRL 0 dc {ctrl}
@@ -18,7 +22,7 @@ vctrl CTRL 0 dc {ctrl}
 * s2d and averaging low-pass as the load
 xs2d VDD 0 tia_out REF OUTP OUTN s2d
 vref REF 0 dc {vm}
-xaverage 0 tia_out avg lowpass
+xaverage 0 vlocal tia_out avg lowpass
 csamplep OUTP 0 100f
 csamplen OUTN 0 100f
 

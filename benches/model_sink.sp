@@ -7,8 +7,10 @@ ibias VDD IBIAS dc 20u
 * photodiode
 iphoto CATHODE IN dc {mean}
 
-* tia and sink, sink gate swept
-xtia VDD 0 IN tia_out tia
+* tia on its local supply and sink, sink gate swept
+xsupply1 VDD 0 vlocal supply_filter
+xsupply2 VDD 0 vlocal supply_filter
+xtia vlocal 0 IN tia_out tia
 vsense IN sink_in dc 0
 xsink VDD 0 sink_in CTRL pbias dcoc_sink
 xbias VDD 0 IBIAS nbias pbias bias

@@ -17,11 +17,12 @@ csamplen OUTN 0 100f
 * ota alone, its reference made by the replica as in the front end
 ibias2 VDD IBIAS2 dc 20u
 xbias VDD 0 IBIAS2 NBIAS PBIAS bias
-xreplica VDD 0 REPLICA_IN REPLICA_OUT tia_replica
-xreference 0 REPLICA_OUT REF lowpass
+xsupply VDD 0 VLOCAL supply_filter
+xreplica VLOCAL 0 REPLICA_IN REPLICA_OUT tia_replica
+xreference 0 VLOCAL REPLICA_OUT REF lowpass
 eaverage AVG_BASE 0 REF 0 1
 vdiff AVG AVG_BASE dc 0
-xota VDD 0 AVG REF NBIAS OTA_OUT dcoc_ota
+xota VLOCAL 0 AVG REF NBIAS OTA_OUT dcoc_ota
 
 .control
 op

@@ -2,8 +2,9 @@ kimtiafrontend replica: closed-loop peaking of the replica tia with its filter l
 
 vdd VDD 0 {vdd}
 iin 0 REPLICA_IN dc 0 ac 1
-xreplica VDD 0 REPLICA_IN REPLICA_OUT tia_replica
-xfilter 0 REPLICA_OUT REF lowpass
+xsupply VDD 0 VLOCAL supply_filter
+xreplica VLOCAL 0 REPLICA_IN REPLICA_OUT tia_replica
+xfilter 0 VLOCAL REPLICA_OUT REF lowpass
 
 .control
 ac dec 40 1e6 50e9

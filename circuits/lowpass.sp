@@ -1,4 +1,5 @@
-.subckt lowpass VSS IN OUT
-XR IN OUT VSS rhigh w=0.5u l=52u b=0     ; about 170 kohm, a negligible load on the tia output
-XC OUT VSS cap_cmim w=24u l=24u          ; pole near 1.1 mhz at typical, 0.74 mhz at slow_cold
+.subckt lowpass VSS VLOCAL IN OUT
+XR IN OUT VSS rhigh w=0.5u l=54u b=0     ; about 175 kohm, a negligible load on the tia output
+XCL OUT VSS cap_cmim w=24u l=9.15u       ; with xch 0.85 pf, pole near 1.1 mhz at typical
+XCH OUT VLOCAL cap_cmim w=24u l=13.4u    ; with the ota input 58 % returns to the local supply, the share in which the tia output follows it
 .ends lowpass

@@ -12,12 +12,16 @@ METAL2_PIN = layout.layer(10, 2)
 METAL3 = layout.layer(30, 0)
 METAL3_PIN = layout.layer(30, 2)
 METAL4 = layout.layer(50, 0)
+METAL5 = layout.layer(67, 0)
 VIA1 = layout.layer(19, 0)
 VIA2 = layout.layer(29, 0)
 VIA3 = layout.layer(49, 0)
-LAYERS = {"Metal1": METAL1, "Metal2": METAL2, "Metal3": METAL3, "Metal4": METAL4}
-CUTS = {("Metal1", "Metal2"): VIA1, ("Metal2", "Metal3"): VIA2, ("Metal3", "Metal4"): VIA3}
-ORDER = ["Metal1", "Metal2", "Metal3", "Metal4"]
+VIA4 = layout.layer(66, 0)
+TOPMETAL1 = layout.layer(126, 0)
+LAYERS = {"Metal1": METAL1, "Metal2": METAL2, "Metal3": METAL3, "Metal4": METAL4, "Metal5": METAL5}
+CUTS = {("Metal1", "Metal2"): VIA1, ("Metal2", "Metal3"): VIA2, ("Metal3", "Metal4"): VIA3,
+        ("Metal4", "Metal5"): VIA4}
+ORDER = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 
 
 def leaf(name, x, y, mirror=False):
@@ -60,6 +64,14 @@ def via(bottom, top_layer, x1, y1, x2, y2):
                 box(CUTS[(lower, upper)], cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
 
 
+def stack(bottom, top_layer, x, y, columns=2, rows=2):
+    """The kit's via stack centred on x, y, for the thick top metal."""
+    cell = layout.create_cell("via_stack", "SG13_dev", {"b_layer": bottom, "t_layer": top_layer,
+                                                         "vn_columns": columns, "vn_rows": rows,
+                                                         "vt1_columns": 2, "vt1_rows": 2})
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
+
+
 def pin(layer, pin_layer, name, x1, y1, x2, y2):
     box(layer, x1, y1, x2, y2)
     box(pin_layer, x1, y1, x2, y2)
@@ -84,6 +96,15 @@ leaf("lowpass", -1.0, MIDDLE_TOP, mirror=True)
 leaf("lowpass", 32.0, MIDDLE_TOP, mirror=True)
 leaf("bias", -9.0, TOP_ROW)
 leaf("dcoc_ota", 46.6, TOP_ROW)
+
+# local supply filters right of the s2d: two units for the tia, one for the replica
+UNIT_X = 72.0
+UNIT_Y = {"tia_low": -33.0, "tia_high": -10.5, "replica": 17.5}
+UNIT_BUS = (19.73, 21.38)
+UNIT_PAD = (11.97, 17.04)
+UNIT_RIGHT = UNIT_X + 110.83
+for y in UNIT_Y.values():
+    leaf("supply_filter", UNIT_X, y)
 
 # lanes down the left edge on metal4
 VSS_LANE = (-8.6, -7.6)
@@ -169,6 +190,52 @@ box("Metal3", 43.9, TOP_ROW + 4.5, 44.3, TOP_ROW + 9.54)
 box("Metal3", 43.9, TOP_ROW + 4.5, 47.3, TOP_ROW + 4.9)
 via("Metal2", "Metal3", 46.9, TOP_ROW + 4.5, 47.3, TOP_ROW + 4.9)
 
+# vlocal: tia rail up to metal5, east over the s2d to both tia filter units and up to
+# the averaging low-pass; along unit bus to the right edge and up to the ota rail
+for x in (14.0, 18.0, 22.0, 26.0):
+    via("Metal1", "Metal5", x, 10.3, x + 1.0, 11.1)
+box("Metal5", 13.5, 9.6, 76.0, 11.7)
+via("Metal3", "Metal5", 73.8, 9.4, 75.8, 10.7)
+box("Metal4", 73.8, UNIT_Y["tia_low"] + UNIT_BUS[0] + 0.15, 75.8, 10.7)
+via("Metal3", "Metal4", 73.8, UNIT_Y["tia_low"] + UNIT_BUS[0] + 0.15, 75.8, UNIT_Y["tia_low"] + UNIT_BUS[1] - 0.15)
+box("Metal4", 70.0, 9.6, 71.0, MIDDLE_TOP - 14.0)
+via("Metal4", "Metal5", 70.0, 9.6, 71.0, 11.7)
+via("Metal4", "Metal5", 70.0, MIDDLE_TOP - 17.0, 71.0, MIDDLE_TOP - 14.0)
+box("Metal5", 60.25, MIDDLE_TOP - 17.0, 71.0, MIDDLE_TOP - 14.0)
+label("Metal5", "vlocal", 40.0, 10.6)
+high_bus = (UNIT_Y["tia_high"] + UNIT_BUS[0], UNIT_Y["tia_high"] + UNIT_BUS[1])
+box("Metal3", UNIT_RIGHT - 1.0, high_bus[0], 235.6, high_bus[1])
+via("Metal3", "Metal4", 234.6, high_bus[0], 235.6, high_bus[1])
+box("Metal4", 234.6, high_bus[0], 235.6, TOP_ROW + 74.9)
+box("Metal1", 233.0, TOP_ROW + 73.7, 235.6, TOP_ROW + 74.9)
+via("Metal1", "Metal4", 234.6, TOP_ROW + 73.7, 235.6, TOP_ROW + 74.9)
+
+# vlocal_rep: replica rail up to metal5, west to the reference low-pass and east to its filter unit
+for x in (13.5, 17.5, 21.5, 25.0):
+    via("Metal1", "Metal5", x, 23.8, x + 1.0, 24.6)
+box("Metal5", -3.5, 23.3, 76.0, 24.7)
+box("Metal5", -3.5, 23.3, -2.0, MIDDLE_TOP - 14.0)
+box("Metal5", -3.5, MIDDLE_TOP - 17.0, 0.0, MIDDLE_TOP - 14.0)
+replica_bus = (UNIT_Y["replica"] + UNIT_BUS[0], UNIT_Y["replica"] + UNIT_BUS[1])
+box("Metal5", 74.0, 23.3, 76.0, replica_bus[1])
+via("Metal3", "Metal5", 74.0, replica_bus[0] + 0.15, 76.0, replica_bus[1] - 0.15)
+label("Metal5", "vlocal_rep", 40.0, 24.0)
+
+# vdd to the filter units: thick top metal from the left lane, down to a metal4 spine
+stack("Metal4", "TopMetal1", -6.5, 16.0)
+box(TOPMETAL1, -7.55, 14.0, 79.05, 18.0)
+stack("Metal4", "TopMetal1", 78.0, 16.0)
+box("Metal4", 77.0, UNIT_Y["tia_low"] + UNIT_PAD[0], 79.0, UNIT_Y["replica"] + UNIT_PAD[1])
+for y in UNIT_Y.values():
+    via("Metal3", "Metal4", 77.0, y + UNIT_PAD[0] + 0.1, 79.0, y + UNIT_PAD[1] - 0.1)
+
+# vss to the filter units from the right end of the s2d rail
+box("Metal2", 69.0, -2.4, 73.2, -1.2)
+via("Metal2", "Metal4", 72.2, -2.4, 73.2, -1.2)
+box("Metal4", 72.2, UNIT_Y["tia_low"], 73.2, UNIT_Y["replica"] + 1.0)
+for y in UNIT_Y.values():
+    via("Metal1", "Metal4", 72.2, y + 0.1, 73.2, y + 0.9)
+
 # vss: left lane, straps on metal3 over each row's rail
 box("Metal4", VSS_LANE[0], -2.7, VSS_LANE[1], TOP_ROW + 1.0)
 box("Metal3", VSS_LANE[0], -2.7, 36.74, -1.5)
@@ -195,19 +262,15 @@ pin("Metal3", METAL3_PIN, "VSS", VSS_LANE[0], -2.7, VSS_LANE[1], -1.5)
 
 # vdd: left lane, straps on metal3 over each rail
 box("Metal4", VDD_LANE[0], 10.25, VDD_LANE[1], TOP_ROW + 74.9)
-box("Metal3", VDD_LANE[0], 10.25, 32.5, 11.15)
+box("Metal3", VDD_LANE[0], 10.25, 11.5, 11.15)
 via("Metal3", "Metal4", VDD_LANE[0], 10.25, VDD_LANE[1], 11.15)
-for x in (3.0, 8.0, 14.0, 25.0):
+for x in (3.0, 8.0):
     via("Metal1", "Metal3", x, 10.35, x + 1.0, 11.05)
-box("Metal3", VDD_LANE[0], 23.75, 36.74, 25.85)
-via("Metal3", "Metal4", VDD_LANE[0], 23.75, VDD_LANE[1], 25.85)
-for x in (14.0, 25.0):
-    via("Metal1", "Metal3", x, 23.8, x + 1.0, 24.6)
+box("Metal3", VDD_LANE[0], 24.95, 36.74, 25.85)
+via("Metal3", "Metal4", VDD_LANE[0], 24.95, VDD_LANE[1], 25.85)
 via("Metal2", "Metal3", 34.84, 24.95, 36.64, 25.8)
 via("Metal1", "Metal4", VDD_LANE[0], TOP_ROW + 44.5, VDD_LANE[1], TOP_ROW + 45.5)
-box("Metal3", VDD_LANE[0], TOP_ROW + 73.7, 48.6, TOP_ROW + 74.9)
 via("Metal3", "Metal4", VDD_LANE[0], TOP_ROW + 73.7, VDD_LANE[1], TOP_ROW + 74.9)
-via("Metal1", "Metal3", 46.7, TOP_ROW + 73.7, 48.5, TOP_ROW + 74.9)
 pin("Metal3", METAL3_PIN, "VDD", VDD_LANE[0], TOP_ROW + 73.7, VDD_LANE[1], TOP_ROW + 74.9)
 
 # ibias at the left edge, outputs as an equal pair at the right end of the signal row
