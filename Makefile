@@ -3,7 +3,7 @@ BENCHES := ac noise eye function offset loop startup replica range budget model
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test pytest signoff pattern table layout layout-png model wander plots crossed $(addprefix sim-,$(BENCHES))
+.PHONY: all sim test pytest signoff pattern table layout layout-png views model wander plots crossed $(addprefix sim-,$(BENCHES))
 
 all: sim
 
@@ -22,7 +22,7 @@ table:
 	  if [ -f $$table ]; then cat $$table; else echo "$$bench: no table ($$table)"; exit 1; fi; \
 	done
 
-test: model pytest layout signoff
+test: model pytest layout views signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -37,7 +37,7 @@ signoff:
 # drawn cells, one KLayout script a cell
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-LAYOUTS := $(basename $(notdir $(wildcard layout/*.py)))
+LAYOUTS := $(filter-out lef,$(basename $(notdir $(wildcard layout/*.py))))
 
 layout: $(addprefix build/gds/,$(addsuffix .gds,$(LAYOUTS)))
 
@@ -49,6 +49,13 @@ build/gds/%.gds: layout/%.py
 
 # the top level places the drawn cells from their own GDS
 build/gds/frontend.gds: $(addprefix build/gds/,$(addsuffix .gds,$(filter-out frontend,$(LAYOUTS))))
+
+# the integrator's abstract of the top cell, never committed
+views: build/lef/frontend.lef
+
+build/lef/%.lef: build/gds/%.gds layout/lef.py views/%.v
+	@mkdir -p build/lef
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -r layout/lef.py -rd gds=$< -rd cell=$* -rd verilog=views/$*.v -rd lef=$@; status=$$?; rm -rf $$scratch; exit $$status
 
 # regenerates the committed layout pictures
 layout-png: layout

@@ -252,6 +252,19 @@ the sampler. The block is 242.8 um by 171.2 um.
 The top and each cell pass the kit's DRC and match their schematics in LVS
 (see `Drawn cells`_). Antenna and density rules are not run.
 
+Views
+-----
+
+Three views of the front end serve the design around it. The LEF abstract
+``build/lef/frontend.lef`` is built from the GDS by ``make views`` and is not
+committed. It is a macro of class BLOCK the size of the layout, with a pin
+on the pin shape of each port of the Ports table and an obstruction over the
+rest of the metal from Metal1 to TopMetal2. VDD and VSS are power and ground
+pins. The Verilog stub ``views/frontend.v`` declares module frontend with the
+ports in the order VDD, VSS, IN, IBIAS, OUTP, OUTN and their directions, and
+has no behaviour. The Verilog-A model ``model/frontend.va`` carries the
+behaviour between IN, OUTP, OUTN and VSS (see `Model`_).
+
 .. include:: results.rst
 
 .. include:: wander.rst

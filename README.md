@@ -108,10 +108,31 @@ schematic's wiring. `signoff/frontend_top.toml` does the same for the whole
 front end and holds the function row on its extraction. The pictures are
 `doc/layout_CELL.png`.
 
+## Views
+
+The front end is handed to the design around it in three views.
+
+| View | File | Made by | Contents |
+|---|---|---|---|
+| LEF abstract | `build/lef/frontend.lef` | `make views`, not committed | macro frontend of class BLOCK with its size, a pin on each port's pin shape and an obstruction over the rest of the metal, Metal1 to TopMetal2 |
+| Verilog stub | `views/frontend.v` | hand-written | module frontend with the ports of `.subckt frontend` in the same order, their directions and no behaviour |
+| Verilog-A model | `model/frontend.va` | compiled by `make model` | module kimtia_frontend, the behaviour between IN, OUTP, OUTN and VSS |
+
+`layout/lef.py` reads the port labels on the pin and text purposes of each
+metal in the top cell and the pin shapes under them, and takes the directions
+from the Verilog stub, so the LEF follows the layout as cells are added. VDD
+and VSS are inout pins of use POWER and GROUND, IN and IBIAS are inputs, and
+OUTP and OUTN are outputs. ORIGIN brings the lower-left corner of the layout
+to 0,0 and FOREIGN carries the opposite offset, which is how KLayout's LEF/DEF
+reader lines the GDS up with the abstract. `signoff/frontend_top.toml` hands
+the LEF to the lef check of `signoff`, which compares its size, pins and
+obstructions with the GDS. `tests/test_views.py` reads the stub with Yosys and
+compares its ports with the subcircuit in `circuits/frontend.sp`.
+
 ## Set-up
 
 The project runs on a machine with ngspice, KLayout, Magic, Netgen, OpenVAF,
-the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command installed.
+Yosys, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command installed.
 `signoff` is the project's sign-off tool and is needed for every simulation,
 DRC, LVS and extraction. The error budget and the model fit need numpy and
 scipy, which the testbenches' `python3` must import, and the plots need
@@ -129,8 +150,9 @@ export PATH=$PWD/build/venv/bin:$PATH
 | Command | What it does |
 |---|---|
 | `make sim` | every testbench at the typical corner through `signoff sim`, then the table of results (`CORNER=slow_cold` for another corner) |
-| `make test` | the model, the Python tests, the layouts, then `signoff run` on each configuration in `signoff/` |
+| `make test` | the model, the Python tests, the layouts and the LEF, then `signoff run` on each configuration in `signoff/` |
 | `make layout` | builds `build/gds/CELL.gds` from each script in `layout/`, the top cell `frontend` last |
+| `make views` | builds the LEF abstract `build/lef/frontend.lef` of the top cell from its GDS (not committed) |
 | `make layout-png` | regenerates the layout pictures `doc/layout_CELL.png` |
 | `make model` | compiles `model/frontend.va` into `build/model/frontend.osdi` with OpenVAF |
 | `make wander` | 2^18 bits of PRBS31 through the model at every corner, written to `doc/wander.rst` |
