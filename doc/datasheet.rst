@@ -157,6 +157,24 @@ regulator above would also serve here.
 
 .. image:: plot_supply.png
 
+Output common-mode level
+------------------------
+
+The output common-mode level, (OUTP + OUTN)/2, is the level about which the
+sampler's inputs swing. The ``offset`` testbench prints it at the operating
+points at means of 0, 100 and 200 uA on the extracted front end (see `Output
+common mode by corner`_). It has no row in the specification.
+
+Input range
+-----------
+
+The ``input_range`` testbench runs the PRBS7 pattern of the ``function``
+testbench at full extinction through the extracted front end, with 400 uA
+peak-to-peak on a 200 uA mean and 200 uA peak-to-peak on a 100 uA mean, so
+the photocurrent falls to zero on every zero bit. The larger swing is ten times
+the 40 uA of the eye row. The decision errors and the eye of each are in
+`Input range by corner`_. Neither is a row of the specification.
+
 Noise
 -----
 

@@ -140,7 +140,8 @@ export PATH=$PWD/build/venv/bin:$PATH
 
 `python3 scripts/datasheet_tables.py --commit HASH` writes `doc/results.rst`
 from the run folders of `signoff run` on every configuration and of the
-`psrr` testbench at every corner.
+`psrr` and `input_range` testbenches at every corner
+(`signoff sim signoff/frontend.toml BENCH --samples 0`).
 
 `make test` is the test command that CI runs. The last line of `signoff run`
 is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
@@ -159,7 +160,7 @@ capacitance, and each output carries the sampler's 100 fF.
 | `noise` | .noise at 200 uA, 1 kHz to 2 GHz, over the mid-band transimpedance, then the devices' integrated noise summed by group (`kimtia/noise_groups.py`) | in_rms_ua, onoise_total_uv, zt_ohm, in_GROUP_ua, poly_resistors, silent_poly_resistors |
 | `eye` | PRBS7 on a 100 uA mean, one settling period and two judged ones | eye_mv, errors, power_mw, op_offset_mv |
 | `function` | the same pattern on 20 and 180 uA means | errors, eye_min_mv, op_offset_mv_20u, op_offset_mv_180u |
-| `offset` | operating points from 0 to 200 uA in 25 uA steps | offset_mv |
+| `offset` | operating points from 0 to 200 uA in 25 uA steps, and the output common-mode level (OUTP + OUTN)/2 at 0, 100 and 200 uA | offset_mv, out_cm_mv_0u, out_cm_mv_100u, out_cm_mv_200u |
 | `loop` | return ratio through a probe between the OTA output and the sink gate, at 0, 100 and 200 uA, on `frontend_open`, a wrapper of the extracted leaf cells without the top-level routes | pm_deg, crossover_khz |
 | `startup` | 1 us supply ramp at 0 and 200 uA, mean steps from 0 to 200 uA and back | settle_us |
 | `replica` | AC current into the replica input, lowpass load | peaking_db |
@@ -167,6 +168,7 @@ capacitance, and each output carries the sampler's 100 fF.
 | `budget` | command testbench: the `noise`, `eye` and `offset` decks at one corner, into the error budget | sensitivity_dbm, noise_uv, zt_ohm, eye_mv, isi, offset_mv, oma_uw |
 | `model` | command testbench: block runs of the sink, tia, s2d, input, OTA and noise at a 100 uA mean (noise at 200 uA), a pole-pair fit to the combined tia and s2d response, then the compiled model and the whole front end in AC | bw_error_pct, fit_error_pct, zt0_dbohm, f0_ghz, q, delay_ps, hp_khz, in_density_pa, cin_ff, bw_model_ghz, bw_circuit_ghz, frontend_transistors, frontend_wiring_ff |
 | `psrr` | AC on VDD at a 100 uA mean, 1 kHz to 10 GHz (no row) | supply_gain_1mhz_db, supply_gain_100mhz_db, supply_gain_1ghz_db, supply_gain_max_db |
+| `input_range` | the `function` pattern at full extinction, 400 uA peak-to-peak on a 200 uA mean and 200 uA on a 100 uA mean, copied from the 40 uA source by a current-controlled source of gain 10 or 5 (no row) | swing_400u_errors, swing_400u_eye_mv, swing_200u_errors, swing_200u_eye_mv, eye_min_mv, errors (both runs together) |
 
 The eye measurement (`kimtia/eye.py`) folds the differential output at one
 unit interval, picks the sampling phase with the widest opening and counts
