@@ -3,7 +3,7 @@ BENCHES := ac noise eye function offset loop startup replica range budget model
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test pytest signoff pattern table layout layout-png views model wander plots crossed $(addprefix sim-,$(BENCHES))
+.PHONY: all sim test pytest signoff pattern table layout layout-png views model wander plots supply-before crossed $(addprefix sim-,$(BENCHES))
 
 all: sim
 
@@ -74,9 +74,19 @@ build/model/frontend.osdi: model/frontend.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
-# datasheet curves from the last run of signoff/frontend.toml and of its psrr testbench
+# datasheet curves from the last run of signoff/frontend.toml, with the supply curves of
+# the front end before its local supplies from supply-before
 plots:
-	$(PYTHON) scripts/datasheet_plots.py build/signoff doc
+	$(PYTHON) scripts/datasheet_plots.py build/signoff doc build/before/build/signoff/frontend.sim.psrr/spec
+
+# the psrr testbench at every corner on the last commit with the tia on VDD directly
+SUPPLY_BEFORE := 4f9b032
+supply-before:
+	rm -rf build/before && mkdir -p build/before
+	git archive $(SUPPLY_BEFORE) | tar -x -C build/before
+	$(MAKE) -C build/before layout
+	cd build/before && corners=$$($(PYTHON) -c "from kimtia import config; print(','.join(config.corner_names('signoff/frontend.toml')))") && \
+	  signoff sim signoff/frontend.toml psrr --corner $$corners --samples 0
 
 # long prbs31 record through the model at every corner, written to doc/wander.rst
 wander: model

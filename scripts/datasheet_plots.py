@@ -1,6 +1,7 @@
 # Generated-file writer: draws the datasheet's curves in doc/ from the run folders of
-# `signoff run signoff/frontend.toml` and `signoff sim signoff/frontend.toml psrr --samples 0`.
-# Run as: python3 scripts/datasheet_plots.py [RUNS] [DOC], RUNS being build/signoff
+# `signoff run signoff/frontend.toml` and, for the supply curves before the local supplies,
+# of the psrr testbench on commit 4f9b032 (`make supply-before`).
+# Run as: python3 scripts/datasheet_plots.py [RUNS] [DOC] [BEFORE], RUNS being build/signoff
 import sys
 from pathlib import Path
 
@@ -15,8 +16,8 @@ from kimtia import config, prbs  # noqa: E402
 
 RUNS = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff")
 RUN = RUNS / "frontend" / "spec"
-SUPPLY_RUN = RUNS / "frontend.sim.psrr" / "spec"
 DOC = Path(sys.argv[2] if len(sys.argv) > 2 else "doc")
+BEFORE = Path(sys.argv[3] if len(sys.argv) > 3 else "build/before/build/signoff/frontend.sim.psrr/spec")
 CORNERS = tuple(config.corner_names("signoff/frontend.toml"))
 SIZE = (6.0, 3.6)
 
@@ -104,15 +105,20 @@ def startup():
 
 
 def supply():
-    figure, axes = plt.subplots(figsize=SIZE)
-    for corner in CORNERS:
-        curve = table(SUPPLY_RUN / "psrr" / corner / "psrr.dat")
-        axes.semilogx(curve["frequency"], curve["gain_db"], label=corner)
+    figure, axes = plt.subplots(figsize=(6.0, 4.2))
+    for index, corner in enumerate(CORNERS):
+        color = f"C{index}"
+        before = table(BEFORE / "psrr" / corner / "psrr.dat")
+        after = table(RUN / "psrr" / corner / "psrr.dat")
+        axes.semilogx(before["frequency"], before["gain_db"], color=color, linestyle=":", linewidth=1.0)
+        axes.semilogx(after["frequency"], after["gain_db"], color=color, label=corner)
+    axes.axhline(-6, color="black", linewidth=0.6, linestyle="--")
+    axes.set_ylim(-80, 20)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("OUTP - OUTN over VDD (dB)")
-    axes.set_title("supply to differential output at a 100 uA mean")
+    axes.set_title("supply to differential output at 100 uA (dotted: 4f9b032)")
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend()
+    axes.legend(fontsize=8)
     save(figure, "plot_supply.png")
 
 
