@@ -21,8 +21,8 @@ Block diagram
 
 ::
 
-                      VDD
-                       |
+                      VDD --[supply_filter x2]-- vlocal (tia, dcoc_ota, avg low-pass)
+                       |  --[supply_filter]----- vlocal_rep (tia_replica, ref low-pass)
     IBIAS -->[bias]--pbias-->[dcoc_sink: P 20 uA]
                |               |
                |   IN >--------+----[tia]---tia_out---+-------------------> sig
@@ -47,9 +47,15 @@ Block diagram
    * - tia_replica
      - zero-signal reference at the same VM
      - the tia at half width with twice RF
+   * - supply_filter
+     - local supply, two units in parallel for the TIA and the OTA, one for
+       the replica
+     - rppd of about 60 Ohm, NMOS decoupling of 720 um by 2 um (about 17 pF)
    * - lowpass
-     - RC low-pass, used for the TIA average and the replica filter
-     - rhigh of about 170 kOhm, cap_cmim of 24 um square
+     - RC low-pass, used for the TIA average and the replica filter, its
+       capacitor split between VSS and the local supply
+     - rhigh of about 175 kOhm, two cap_cmim 24 um wide (13.4 um to the
+       local supply, 9.15 um to VSS)
    * - dcoc_ota
      - offset-loop transconductor and integrator
      - PMOS pair in weak inversion, cascoded NMOS mirror, two 70 um cap_cmim
@@ -147,13 +153,29 @@ Power is limited at typical only. It spreads by about 7 times over the
 corners, because the inverter and the S2D are biased by VM alone. A
 regulator for each channel would hold it, and is not part of this design.
 
-The offset loop rejects supply disturbances below about 100 kHz, because the
-reference and the TIA output move together there. From about 1 MHz, where
-the reference low-pass holds the reference still, the supply reaches the
-differential output at -7 to 0 dB, rising to a peak of 6 to 13 dB between 1
-and 3 GHz, because the inverter's VM follows VDD (see `Supply to
-differential output`_). The front end needs a quiet supply, and the
-regulator above would also serve here.
+Supply rejection
+----------------
+
+The TIA's VM follows its supply by about 0.58, and above about 400 MHz,
+where the input capacitance holds IN, the inverter runs open loop and its
+output follows by more than 1. The TIA and the replica therefore run from
+local supplies, each VDD through about 30 Ohm of rppd (60 Ohm for the
+replica) with about 35 pF of MOS decoupling (17 pF for the replica), so
+above about 150 MHz neither inverter sees VDD. The two low-pass cells return
+58 % of their capacitance to the same local supply, so the reference and the
+average follow it as the TIA output does below the filter pole, and the OTA
+runs from the TIA's local supply, so its input capacitance does not tie the
+reference to VDD at GHz. DROPTEXT
+
+The gain from VDD to OUTP minus OUTN, from 1 kHz to 10 GHz at a 100 uA mean,
+is held to at most -6 dB at every corner by a row of the project's own
+(supply_rejection), with -10 dB as a goal. The offset loop rejects the
+supply below about 100 kHz, the split capacitors from there to about
+100 MHz, and the local supplies above (see `Supply to differential
+output`_). The plot shows every corner of the present design and, dotted,
+of commit 4f9b032, before the local supplies, when the gain reached
++5.7 to +13.3 dB between 1 and 3 GHz (``psrr`` testbench on the extracted
+front end of that commit, ``make supply-before``).
 
 .. image:: plot_supply.png
 
@@ -253,8 +275,8 @@ which leaves out the averaging low-pass and the OTA's finite gain, reads
 Layout
 ------
 
-The front end is drawn as the cell frontend, which places the seven drawn
-cells from their own GDS and routes between them on Metal2 to Metal4 by
+The front end is drawn as the cell frontend, which places the eight drawn
+cells from their own GDS and routes between them on Metal2 to TopMetal1 by
 coordinates (``layout/frontend.py``). The signal path runs along the bottom
 row: IN enters at the left edge and reaches the sink and source drains and
 the TIA gate within 23 um, and tia_out reaches the S2D input in 4 um and the
@@ -262,8 +284,11 @@ averaging low-pass in 25 um. OUTP and OUTN leave at the right end of the
 signal row as an equal pair. The replica sits above the TIA in the same
 orientation, the two low-pass cells share one orientation in the middle row,
 and the bias cell and the OTA with its integrator capacitors form the top
-row. The empty area below the capacitors, right of the outputs, is left for
-the sampler. The block is 242.8 um by 171.2 um.
+row. The three supply filter units sit right of the S2D below the
+capacitors, the two TIA units level with the signal row and the replica's
+above the outputs. The local supplies reach the TIA and the replica rails on
+Metal5, VDD reaches the units on TopMetal1, and the TIA's local supply runs
+up the right edge to the OTA. The block is 244.6 um by 171.2 um.
 
 .. image:: layout_frontend.png
 

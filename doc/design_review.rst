@@ -8,7 +8,8 @@ A second reading of the plan added the finding T1. The first schematic was
 then read cell by cell (F1 to F3), and the plan for the layout, the model and
 the error budget was read by itself (L1 to L4). Last, the block testbenches
 were run at crossings of the specification's ranges that the locked corners
-leave out (X1 and X2).
+leave out (X1 and X2). The drawn front end was then read for what a user
+would refuse although every row is met (B1).
 
 .. list-table::
    :header-rows: 1
@@ -196,6 +197,28 @@ leave out (X1 and X2).
        against 100 mV (``doc/failures.rst``). The case is listed in
        ``signoff/pending``.
      - ``range`` and ``offset`` in ``make crossed`` (``doc/crossed.rst``).
+   * - B1
+     - The TIA output follows VDD by gmp/(gmn+gmp), about 0.56, only while
+       RF closes the loop. Above about 400 MHz the input capacitance holds
+       IN and the inverter runs open loop, so the TIA output moves by 1.5 to
+       2 times VDD near 1 to 2 GHz, while the reference stands still above
+       the reference low-pass pole. The differential output gained +5.7 to
+       +13.3 dB from VDD (fast_cold worst), so 10 mV of supply noise became
+       up to 46 mV at the output (``psrr`` testbench at every corner on
+       commit 4f9b032).
+     - serious
+     - The TIA and the replica run from local supplies, each VDD through
+       rppd and lv MOS decoupling (``supply_filter``: 60 Ohm and 17 pF a
+       unit, two units for the TIA and one for the replica, pole near
+       150 MHz). The two low-pass cells return 58 % of their capacitance to
+       the local supply, the share in which the TIA output follows it, and
+       the OTA runs from the TIA's local supply, because its input pair's
+       capacitance to its n-well would otherwise tie the reference to VDD at
+       GHz (``doc/failures.rst``). RUNB1
+     - The row supply_rejection of ``signoff/frontend.toml`` (at most
+       -6 dB at every corner, -10 dB goal) and of
+       ``signoff/supply_filter.toml``, and the planted fault
+       ``split_cap_to_vss``.
 
 Planted faults
 --------------
@@ -232,6 +255,11 @@ project, with first lines that say it is a deliberate test bug.
      - The offset row in the faults check of ``signoff run
        signoff/frontend.toml`` (commit 77f8fc9), with 314 to 657 mV over the
        five corners against 15 mV.
+   * - ``split_cap_to_vss`` in ``signoff/frontend.toml``
+     - The upper low-pass capacitor is entered with its bottom plate on VSS
+       and drawn with that plate joined to the lower one's, so the whole
+       low-pass capacitor returns to VSS as before the local supplies.
+     - RUNFAULT
 
 A slip that only the extracted bandwidth would see was tried first and
 dropped, because no realistic one is caught at every corner. IN drawn on

@@ -231,3 +231,27 @@ Sink gate below the OTA range with fast NMOS at 100 C
    worst high end together, against the 100 mV that the target asks
    (schematic ``range`` testbench at every crossed corner). It is not
    mended, and stands in ``signoff/pending``.
+
+Reference pulled to VDD by the OTA's input pair
+   The first local supplies (VDD through 30 Ohm of rppd and 35 pF of MOS
+   decoupling for the TIA, the same at half scale for the replica) and the
+   split low-pass capacitors (19 and 15 um squares) left the OTA on VDD. The
+   schematic's highest supply gain was then -8.1 dB at typical and -6.8 dB
+   at fast_cold, against the -10 dB goal, with its peak between 2 and
+   3 GHz. At 2.5 GHz the reference moved by 0.15 of VDD while the local
+   supplies moved by 0.068. The OTA's PMOS pair hangs about 0.15 pF from ref
+   to its n-well and tail, which follow VDD, and that part of the reference
+   filter is not filtered. Feeding the OTA's reference input from a copy of
+   the reference low-pass gave -11.7 dB at fast_cold, which located the
+   path. The OTA now runs from the TIA's local supply, and its input
+   capacitance returns to a filtered node like the capacitor it shares the
+   node with (schematic -12.8 dB at fast_cold).
+
+Split low-pass capacitors outside the cell outline
+   Two square capacitors of 19 and 15 um, the first split that matched the
+   TIA's share, need 37 um of width in a 31 um cell that sits between the
+   replica and the OTA row. The capacitors are now 24 um wide and 13.4 and
+   9.15 um tall, stacked under the folded resistor, so the cell keeps its
+   outline. They hold 6 % less capacitance than the 24 um square before, and
+   the resistor is 54 um instead of 52 um long, so the averaging pole moves
+   up by about 2 %.
