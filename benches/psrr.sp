@@ -18,6 +18,13 @@ csamplen OUTN 0 100f
 set wr_singlescale
 set wr_vecnames
 
+* drop of the local supplies at the operating point
+op
+let local_drop_mv = (v(vdd) - v(xfe.vlocal)) * 1000
+let replica_drop_mv = (v(vdd) - v(xfe.vlocal_rep)) * 1000
+echo "local_drop_mv = $&local_drop_mv"
+echo "replica_drop_mv = $&replica_drop_mv"
+
 * the photodiode cathode keeps its own quiet supply
 ac dec 20 1k 10G
 let gain = mag(v(outp) - v(outn))
