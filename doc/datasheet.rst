@@ -149,7 +149,7 @@ stretch rows included (see `Specification rows`_).
 
 .. image:: plot_eye_slow_cold.png
 
-Power is limited at typical only. It spreads by about 7 times over the
+Power is limited at typical only. It spreads by about 6 times over the
 corners, because the inverter and the S2D are biased by VM alone. A
 regulator for each channel would hold it, and is not part of this design.
 
@@ -165,7 +165,9 @@ above about 150 MHz neither inverter sees VDD. The two low-pass cells return
 58 % of their capacitance to the same local supply, so the reference and the
 average follow it as the TIA output does below the filter pole, and the OTA
 runs from the TIA's local supply, so its input capacitance does not tie the
-reference to VDD at GHz. DROPTEXT
+reference to VDD at GHz. The local supplies drop 7.7 mV at slow_cold, 27 mV
+at typical and 52 mV at fast_cold at the operating point (``psrr``
+testbench, ``signoff sim`` on commit 8dd84a6).
 
 The gain from VDD to OUTP minus OUTN, from 1 kHz to 10 GHz at a 100 uA mean,
 is held to at most -6 dB at every corner by a row of the project's own
@@ -218,9 +220,10 @@ the ISI from the eye (ISI = 1 - eye / (40 uA x Zt0)) and the residual output
 offset Vos, and solves 0.5 [Q((s - Vos)/sigma) + Q((s + Vos)/sigma)] = 1e-12
 with s = OMA x Zt0 x (1 - ISI)/2. OMA is optical power at 1 A/W. The stretch
 row uses each corner's own residual offset. At the largest offset of the 30
-mismatch samples, the sensitivity misses -18 dBm at ss_0c_1v08_bcs
-(see `Sensitivity by corner`_), where the transimpedance is lowest, so the
-offset takes the largest share of the signal.
+mismatch samples (7.94 mV), the sensitivity misses -18 dBm at slow_cold,
+slow_hot and ss_0c_1v08_bcs (see `Sensitivity by corner`_), most at
+ss_0c_1v08_bcs, where the transimpedance is lowest, so the offset takes the
+largest share of the signal.
 
 Offset cancellation loop
 ------------------------

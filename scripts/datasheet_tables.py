@@ -42,8 +42,8 @@ GROUPS = (
     ("in_inverter_ua", "TIA inverter"),
     ("in_sink_source_ua", "sink, its degeneration and the 20 uA source"),
     ("in_s2d_ua", "S2D pair, loads, tails and degeneration"),
-    ("in_resistors_elsewhere_ua", "poly resistors elsewhere (low-pass, bias, replica)"),
-    ("in_transistors_elsewhere_ua", "transistors elsewhere (replica, OTA, bias)"),
+    ("in_resistors_elsewhere_ua", "poly resistors elsewhere (low-pass, bias, replica, supply filters)"),
+    ("in_transistors_elsewhere_ua", "transistors elsewhere (replica, OTA, bias, supply decoupling)"),
 )
 MEANS = ("0u", "100u", "200u")
 SWINGS = ("400u", "200u")

@@ -6,11 +6,14 @@ for the sampler that follows it. An inverter shunt-feedback TIA sets the
 transimpedance, a single-to-differential stage (S2D) compares its output with
 the RC-filtered output of a half-scale replica, and a first-order DC offset
 cancellation loop removes the mean photocurrent at the TIA input, so the mean
-never reaches the output as offset.
+never reaches the output as offset. The TIA, the replica and the OTA run from
+local supplies filtered from VDD, and the two low-pass capacitors return part
+of their charge to them, so supply noise does not reach the output as a
+differential signal.
 
 ```
-                    VDD
-                     |
+                    VDD --[supply_filter x2]-- vlocal (tia, dcoc_ota, avg lowpass)
+                     |  --[supply_filter]----- vlocal_rep (tia_replica, ref lowpass)
   IBIAS -->[bias]--pbias-->[dcoc_sink: P 20 uA]
              |               |
              |   IN >--------+----[tia]---tia_out---+---------------------> sig
@@ -24,7 +27,9 @@ never reaches the output as offset.
 ```
 
 Every block is a hand-written SPICE subcircuit in `circuits/`, built from the
-kit's sg13_lv_nmos, sg13_lv_pmos, rppd, rhigh and cap_cmim devices.
+kit's sg13_lv_nmos, sg13_lv_pmos, rppd, rhigh and cap_cmim devices, and
+`circuits/supply_filter.sp` is one unit of the local supplies (rppd and MOS
+decoupling), two for the TIA and one for the replica.
 `circuits/frontend.sp` only wires the blocks. Every cell and the whole front
 end are drawn by KLayout scripts in `layout/`, and the testbenches simulate
 the front end extracted as one cell with its top-level routes. The reference
@@ -44,37 +49,50 @@ manual is `doc/datasheet.rst`.
 
 Every row of the specification is met at every corner on the drawn front
 end, extracted as one cell with its top-level routes, and every configuration
-in `signoff/` ends in SIGNOFF PASS (`signoff run` on commit 77f8fc9). Besides
+in `signoff/` ends in SIGNOFF PASS (`signoff run` on commit 5b48a46). Besides
 the four locked corners, `signoff/frontend.toml` runs the crossing
 ss_0c_1v08_bcs (slow transistors at 1.08 V and 0 C with fast poly and MIM),
 where the transimpedance is lowest. The worst corner of each row:
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
-| transimpedance | at least 60 dBOhm | 60.39 dBOhm | ss_0c_1v08_bcs | extracted top |
-| bandwidth | at least 1.4 GHz | 1.578 GHz | slow_cold | extracted top |
-| input noise at 200 uA | at most 1.2 uA | 0.424 uA | slow_hot | extracted top |
-| eye, 40 uA peak-to-peak | at least 25 mV | 41.8 mV | ss_0c_1v08_bcs | extracted top |
+| transimpedance | at least 60 dBOhm | 60.17 dBOhm | ss_0c_1v08_bcs | extracted top |
+| bandwidth | at least 1.4 GHz | 1.553 GHz | slow_cold | extracted top |
+| input noise at 200 uA | at most 1.2 uA | 0.428 uA | slow_hot | extracted top |
+| eye, 40 uA peak-to-peak | at least 25 mV | 40.8 mV | ss_0c_1v08_bcs | extracted top |
 | offset, 0 to 200 uA | at most 15 mV | 2.41 mV | slow_hot | extracted top |
-| offset, 30 mismatch samples | at most 15 mV | 5.99 mV | slow_cold | extracted top |
-| loop phase margin | at least 60 deg | 76.2 deg | slow_cold | extracted top |
-| power | at most 9 mW at typical | 5.27 mW | typical | extracted top |
+| offset, 30 mismatch samples | at most 15 mV | 7.94 mV | slow_cold | extracted top |
+| loop phase margin | at least 60 deg | 76.4 deg | slow_cold | extracted top |
+| power | at most 9 mW at typical | 4.85 mW | typical | extracted top |
 | function | 0 errors | 0 | every corner | extracted top |
-| TIA peaking | at most 2 dB | 0.83 dB | fast_cold | extracted top |
-| replica peaking | at most 2 dB | 0.00 dB | every corner | extracted top |
+| TIA peaking | at most 2 dB | 0.80 dB | fast_cold | extracted top |
+| replica peaking | at most 2 dB | 0.04 dB | ss_0c_1v08_bcs | extracted top |
 | start-up and settling | at most 100 us | 22.3 us | slow_cold | extracted top |
-| model bandwidth error | at most 15 % | 1.83 % | fast_cold | model against extracted top |
-| sensitivity, stretch | at most -18 dBm | -20.37 dBm | slow_hot | error budget on extracted top |
-| high-pass corner, stretch | at most 200 kHz | 135.7 kHz | fast_cold | extracted top |
+| model bandwidth error | at most 15 % | 2.19 % | fast_cold | model against extracted top |
+| sensitivity, stretch | at most -18 dBm | -20.30 dBm | slow_hot | error budget on extracted top |
+| high-pass corner, stretch | at most 200 kHz | 133.2 kHz | fast_cold | extracted top |
+| supply gain, the project's own | at most -6 dB (goal -10) | -12.3 dB | fast_cold | extracted top |
 
-Power is 1.62 mW at slow_cold and 10.93 mW at fast_cold, because the inverter
-and the S2D are biased by VM alone, and only typical is limited. At the
-largest mismatch offset (5.99 mV) the error budget gives -18.65 dBm at
-slow_cold, -18.52 dBm at slow_hot and -17.59 dBm at ss_0c_1v08_bcs, the last
-short of the stretch -18 dBm. Every corner's figures, the noise contributors,
-the supply rejection, the model's parameters and the drawn cells are in
-`doc/results.rst`, written by `scripts/datasheet_tables.py` from the same
-runs, and `doc/datasheet.rst` describes them.
+The supply gain is the highest gain from VDD to OUTP minus OUTN from 1 kHz
+to 10 GHz at a 100 uA mean. On commit 4f9b032, before the local supplies, it
+was +5.7 to +13.3 dB (`make supply-before`). The local supplies drop 6.5 mV
+at ss_0c_1v08_bcs, 7.7 mV at slow_cold, 27 mV at typical and 52 mV at
+fast_cold (`psrr` testbench, `signoff sim` on commit 8dd84a6), which moved
+the transimpedance at ss_0c_1v08_bcs from 60.39 dBOhm (commit 77f8fc9) to
+60.17 dBOhm.
+
+Power is 1.56 mW at slow_cold and 9.66 mW at fast_cold, because the inverter
+and the S2D are biased by VM alone, and only typical is limited. The largest
+offset of the 30 mismatch samples is 7.94 mV (seed 3), against 5.99 mV on
+commit 77f8fc9 and the 9 mV of the offset budget. The cause of the rise was
+not looked into. At that offset the error budget gives -17.76 dBm at slow_cold,
+-17.68 dBm at slow_hot and -16.65 dBm at ss_0c_1v08_bcs, short of the
+stretch -18 dBm, which the row judges at each corner's own offset. Every
+corner's figures, the noise contributors, the supply rejection, the output
+common-mode level, the input range, the model's parameters and the drawn
+cells are in `doc/results.rst`, written by `scripts/datasheet_tables.py`
+from the same runs and from the `input_range` testbench on the same commit,
+and `doc/datasheet.rst` describes them.
 
 `make crossed` runs the block testbenches outside CI at 21 more crossings of
 process, supply, temperature and passives (`corners/crossed.toml`), and
@@ -87,7 +105,9 @@ and drawn at half width) fails the bandwidth row and moves the model's Zt0,
 pole pair and high-pass corner, `ota_inputs_swapped` (the transconductor's
 inputs exchanged at the top level) fails the offset row, both in
 `signoff/frontend.toml`, and `rf_length` (the resistor drawn at its old
-length) fails LVS in `signoff/tia.toml`.
+length) fails LVS in `signoff/tia.toml`. `split_cap_to_vss` (the upper
+low-pass capacitor entered and drawn with its bottom plate on VSS) fails the
+supply_rejection row in `signoff/frontend.toml`.
 
 `signoff/pending` holds two rows. In one, `signoff` cannot say in a run's
 notes that frontend is extracted; the `model` testbench stands in and fails
@@ -104,8 +124,11 @@ routes between them as the top cell frontend. Each leaf cell has a
 configuration of kind analog, `signoff/CELL.toml`, which runs the kit's DRC,
 LVS and a capacitance-only extraction of every leaf cell and holds one row of
 the specification with the leaf cells extracted and joined by the
-schematic's wiring. `signoff/frontend_top.toml` does the same for the whole
-front end and holds the function row on its extraction. The pictures are
+schematic's wiring. `signoff/supply_filter.toml` holds the project's own
+supply_rejection row in the same way, because the specification has no row
+for that cell. `signoff/frontend_top.toml` does the same for the whole
+front end, holds the function row on its extraction and hands the LEF to the
+lef check. The pictures are
 `doc/layout_CELL.png`.
 
 ## Views
@@ -157,13 +180,14 @@ export PATH=$PWD/build/venv/bin:$PATH
 | `make model` | compiles `model/frontend.va` into `build/model/frontend.osdi` with OpenVAF |
 | `make wander` | 2^18 bits of PRBS31 through the model at every corner, written to `doc/wander.rst` |
 | `make crossed` | the block testbenches at the 25 corners of `corners/crossed.toml`, the offset with 30 mismatch seeds, written to `doc/crossed.rst` (outside CI, about 35 minutes on 8 cores) |
-| `make plots` | the datasheet's curves `doc/plot_*.png`, from the run folders of `signoff run signoff/frontend.toml` and of `signoff sim signoff/frontend.toml psrr --samples 0` |
+| `make plots` | the datasheet's curves `doc/plot_*.png`, from the run folders of `signoff run signoff/frontend.toml` and of `make supply-before` |
+| `make supply-before` | the `psrr` testbench at every corner on commit 4f9b032, before the local supplies, in `build/before` (for the supply plot) |
 | `make pattern` | regenerates the PRBS7 source `benches/prbs7_data.inc` |
 
 `python3 scripts/datasheet_tables.py --commit HASH` writes `doc/results.rst`
 from the run folders of `signoff run` on every configuration and of the
-`psrr` and `input_range` testbenches at every corner
-(`signoff sim signoff/frontend.toml BENCH --samples 0`).
+`input_range` testbench at every corner
+(`signoff sim signoff/frontend.toml input_range --samples 0`).
 
 `make test` is the test command that CI runs. The last line of `signoff run`
 is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
@@ -185,11 +209,11 @@ capacitance, and each output carries the sampler's 100 fF.
 | `offset` | operating points from 0 to 200 uA in 25 uA steps, and the output common-mode level (OUTP + OUTN)/2 at 0, 100 and 200 uA | offset_mv, out_cm_mv_0u, out_cm_mv_100u, out_cm_mv_200u |
 | `loop` | return ratio through a probe between the OTA output and the sink gate, at 0, 100 and 200 uA, on `frontend_open`, a wrapper of the extracted leaf cells without the top-level routes | pm_deg, crossover_khz |
 | `startup` | 1 us supply ramp at 0 and 200 uA, mean steps from 0 to 200 uA and back | settle_us |
-| `replica` | AC current into the replica input, lowpass load | peaking_db |
+| `replica` | AC current into the replica input on its local supply, lowpass load | peaking_db |
 | `range` | sink gate in the front end against the OTA output range | see `doc/sink_range.rst` |
 | `budget` | command testbench: the `noise`, `eye` and `offset` decks at one corner, into the error budget | sensitivity_dbm, noise_uv, zt_ohm, eye_mv, isi, offset_mv, oma_uw |
 | `model` | command testbench: block runs of the sink, tia, s2d, input, OTA and noise at a 100 uA mean (noise at 200 uA), a pole-pair fit to the combined tia and s2d response, then the compiled model and the whole front end in AC | bw_error_pct, fit_error_pct, zt0_dbohm, f0_ghz, q, delay_ps, hp_khz, in_density_pa, cin_ff, bw_model_ghz, bw_circuit_ghz, frontend_transistors, frontend_wiring_ff |
-| `psrr` | AC on VDD at a 100 uA mean, 1 kHz to 10 GHz (no row) | supply_gain_1mhz_db, supply_gain_100mhz_db, supply_gain_1ghz_db, supply_gain_max_db |
+| `psrr` | AC on VDD at a 100 uA mean, 1 kHz to 10 GHz (row supply_rejection, the project's own) | supply_gain_1mhz_db, supply_gain_100mhz_db, supply_gain_1ghz_db, supply_gain_max_db |
 | `input_range` | the `function` pattern at full extinction, 400 uA peak-to-peak on a 200 uA mean and 200 uA on a 100 uA mean, copied from the 40 uA source by a current-controlled source of gain 10 or 5 (no row) | swing_400u_errors, swing_400u_eye_mv, swing_200u_errors, swing_200u_eye_mv, eye_min_mv, errors (both runs together) |
 
 The eye measurement (`kimtia/eye.py`) folds the differential output at one
