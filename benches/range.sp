@@ -22,7 +22,7 @@ xreplica VLOCAL 0 REPLICA_IN REPLICA_OUT tia_replica
 xreference 0 VLOCAL REPLICA_OUT REF lowpass
 eaverage AVG_BASE 0 REF 0 1
 vdiff AVG AVG_BASE dc 0
-xota VLOCAL 0 AVG REF NBIAS OTA_OUT dcoc_ota
+xota VDD 0 AVG REF NBIAS OTA_OUT dcoc_ota
 
 .control
 op

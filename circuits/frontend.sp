@@ -17,7 +17,7 @@ xreference VSS vlocal_rep replica_out ref lowpass
 
 * offset cancellation
 xaverage VSS vlocal tia_out avg lowpass
-xota vlocal VSS avg ref nbias ctrl dcoc_ota
+xota VDD VSS avg ref nbias ctrl dcoc_ota
 xsink VDD VSS IN ctrl pbias dcoc_sink
 xbias VDD VSS IBIAS nbias pbias bias
 
@@ -35,7 +35,7 @@ xs2d VDD VSS tia_out ref OUTP OUTN s2d
 xreplica vlocal_rep VSS replica_in replica_out tia_replica
 xreference VSS vlocal_rep replica_out ref lowpass
 xaverage VSS vlocal tia_out avg lowpass
-xota vlocal VSS avg ref nbias CTRL_OTA dcoc_ota
+xota VDD VSS avg ref nbias CTRL_OTA dcoc_ota
 xsink VDD VSS IN CTRL_SINK pbias dcoc_sink
 xbias VDD VSS IBIAS nbias pbias bias
 .ends frontend_open

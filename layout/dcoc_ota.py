@@ -168,9 +168,19 @@ place("ptap1", {"w": "1u", "l": f"{row_right - 0.3:.2f}u"}, row_right, VSS_RAIL[
 # buses, with avg, ref and out turned down to the bottom edge
 PORTS = {"avg": 35.0, "ref": 36.6, "out": 38.2}
 STACK_X = 41.0
+ISOLATION_Y = 2.0
 for name, x in PORTS.items():
-    rect(METAL2, x, 0, x + 1.0, BUS[name] + 0.2)
     reach[name].append(x + 1.0)
+    if name == "out":
+        rect(METAL2, x, 0, x + 1.0, BUS[name] + 0.2)
+        continue
+
+    # input isolation resistor in the drop from the port to its bus
+    place("rhigh", {"w": "0.5u", "l": "6u", "b": "0"}, x + 0.25, ISOLATION_Y)
+    for head in (ISOLATION_Y - 0.28, ISOLATION_Y + 6.28):
+        rect(VIA1, x + 0.405, head - 0.095, x + 0.595, head + 0.095)
+    rect(METAL2, x, 0, x + 1.0, ISOLATION_Y - 0.08)
+    rect(METAL2, x, ISOLATION_Y + 6.08, x + 1.0, BUS[name] + 0.2)
 reach["out"].append(STACK_X + 0.35)
 for name, y in BUS.items():
     rect(METAL2, min(reach[name]), y - 0.2, max(reach[name]), y + 0.2)

@@ -102,7 +102,6 @@ UNIT_X = 72.0
 UNIT_Y = {"tia_low": -33.0, "tia_high": -10.5, "replica": 17.5}
 UNIT_BUS = (19.73, 21.38)
 UNIT_PAD = (11.97, 17.04)
-UNIT_RIGHT = UNIT_X + 110.83
 for y in UNIT_Y.values():
     leaf("supply_filter", UNIT_X, y)
 
@@ -191,7 +190,7 @@ box("Metal3", 43.9, TOP_ROW + 4.5, 47.3, TOP_ROW + 4.9)
 via("Metal2", "Metal3", 46.9, TOP_ROW + 4.5, 47.3, TOP_ROW + 4.9)
 
 # vlocal: tia rail up to metal5, east over the s2d to both tia filter units and up to
-# the averaging low-pass; along unit bus to the right edge and up to the ota rail
+# the averaging low-pass
 for x in (14.0, 18.0, 22.0, 26.0):
     via("Metal1", "Metal5", x, 10.3, x + 1.0, 11.1)
 box("Metal5", 13.5, 9.6, 76.0, 11.7)
@@ -203,12 +202,6 @@ via("Metal4", "Metal5", 70.0, 9.6, 71.0, 11.7)
 via("Metal4", "Metal5", 70.0, MIDDLE_TOP - 17.0, 71.0, MIDDLE_TOP - 14.0)
 box("Metal5", 60.25, MIDDLE_TOP - 17.0, 71.0, MIDDLE_TOP - 14.0)
 label("Metal5", "vlocal", 40.0, 10.6)
-high_bus = (UNIT_Y["tia_high"] + UNIT_BUS[0], UNIT_Y["tia_high"] + UNIT_BUS[1])
-box("Metal3", UNIT_RIGHT - 1.0, high_bus[0], 235.6, high_bus[1])
-via("Metal3", "Metal4", 234.6, high_bus[0], 235.6, high_bus[1])
-box("Metal4", 234.6, high_bus[0], 235.6, TOP_ROW + 74.9)
-box("Metal1", 233.0, TOP_ROW + 73.7, 235.6, TOP_ROW + 74.9)
-via("Metal1", "Metal4", 234.6, TOP_ROW + 73.7, 235.6, TOP_ROW + 74.9)
 
 # vlocal_rep: replica rail up to metal5, west to the reference low-pass and east to its filter unit
 for x in (13.5, 17.5, 21.5, 25.0):
@@ -270,7 +263,9 @@ box("Metal3", VDD_LANE[0], 24.95, 36.74, 25.85)
 via("Metal3", "Metal4", VDD_LANE[0], 24.95, VDD_LANE[1], 25.85)
 via("Metal2", "Metal3", 34.84, 24.95, 36.64, 25.8)
 via("Metal1", "Metal4", VDD_LANE[0], TOP_ROW + 44.5, VDD_LANE[1], TOP_ROW + 45.5)
+box("Metal3", VDD_LANE[0], TOP_ROW + 73.7, 48.6, TOP_ROW + 74.9)
 via("Metal3", "Metal4", VDD_LANE[0], TOP_ROW + 73.7, VDD_LANE[1], TOP_ROW + 74.9)
+via("Metal1", "Metal3", 46.7, TOP_ROW + 73.7, 48.5, TOP_ROW + 74.9)
 pin("Metal3", METAL3_PIN, "VDD", VDD_LANE[0], TOP_ROW + 73.7, VDD_LANE[1], TOP_ROW + 74.9)
 
 # ibias at the left edge, outputs as an equal pair at the right end of the signal row
