@@ -21,7 +21,7 @@ Block diagram
 
 ::
 
-                      VDD --[supply_filter x2]-- vlocal (tia, dcoc_ota, avg low-pass)
+                      VDD --[supply_filter x2]-- vlocal (tia, avg low-pass)
                        |  --[supply_filter]----- vlocal_rep (tia_replica, ref low-pass)
     IBIAS -->[bias]--pbias-->[dcoc_sink: P 20 uA]
                |               |
@@ -48,8 +48,7 @@ Block diagram
      - zero-signal reference at the same VM
      - the tia at half width with twice RF
    * - supply_filter
-     - local supply, two units in parallel for the TIA and the OTA, one for
-       the replica
+     - local supply, two units in parallel for the TIA, one for the replica
      - rppd of about 60 Ohm, NMOS decoupling of 720 um by 2 um (about 17 pF)
    * - lowpass
      - RC low-pass, used for the TIA average and the replica filter, its
@@ -58,7 +57,8 @@ Block diagram
        local supply, 9.15 um to VSS)
    * - dcoc_ota
      - offset-loop transconductor and integrator
-     - PMOS pair in weak inversion, cascoded NMOS mirror, two 70 um cap_cmim
+     - PMOS pair in weak inversion behind 16 kOhm rhigh input resistors,
+       cascoded NMOS mirror, two 70 um cap_cmim
    * - dcoc_sink
      - sink steered by the loop, and the 20 uA source that keeps it on
      - NMOS with rppd degeneration, long PMOS
@@ -163,9 +163,10 @@ local supplies, each VDD through about 30 Ohm of rppd (60 Ohm for the
 replica) with about 35 pF of MOS decoupling (17 pF for the replica), so
 above about 150 MHz neither inverter sees VDD. The two low-pass cells return
 58 % of their capacitance to the same local supply, so the reference and the
-average follow it as the TIA output does below the filter pole, and the OTA
-runs from the TIA's local supply, so its input capacitance does not tie the
-reference to VDD at GHz. The local supplies drop 7.7 mV at slow_cold, 27 mV
+average follow it as the TIA output does below the filter pole. The OTA's
+inputs are isolated by 16 kOhm rhigh resistors, because the input pair's
+capacitance to its n-well and tail would otherwise tie the reference to VDD
+at GHz. The local supplies drop 7.7 mV at slow_cold, 27 mV
 at typical and 52 mV at fast_cold at the operating point (``psrr``
 testbench, ``signoff sim`` on commit 8dd84a6).
 
@@ -290,8 +291,8 @@ and the bias cell and the OTA with its integrator capacitors form the top
 row. The three supply filter units sit right of the S2D below the
 capacitors, the two TIA units level with the signal row and the replica's
 above the outputs. The local supplies reach the TIA and the replica rails on
-Metal5, VDD reaches the units on TopMetal1, and the TIA's local supply runs
-up the right edge to the OTA. The block is 244.6 um by 171.2 um.
+Metal5, and VDD reaches the units on TopMetal1. The block is 242.8 um by
+171.2 um.
 
 .. image:: layout_frontend.png
 

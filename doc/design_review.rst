@@ -212,9 +212,9 @@ would refuse although every row is met (B1).
        unit, two units for the TIA and one for the replica, pole near
        150 MHz). The two low-pass cells return 58 % of their capacitance to
        the local supply, the share in which the TIA output follows it, and
-       the OTA runs from the TIA's local supply, because its input pair's
-       capacitance to its n-well would otherwise tie the reference to VDD at
-       GHz (``doc/failures.rst``). The highest gain is now -12.3 dB at
+       the OTA's inputs are isolated by 16 kOhm rhigh resistors, because its
+       input pair's capacitance to its n-well would otherwise tie the
+       reference to VDD at GHz (``doc/failures.rst``). The highest gain is now -12.3 dB at
        fast_cold and -18.9 dB at ss_0c_1v08_bcs, and the transimpedance there
        60.17 dBOhm (``signoff run`` on commit 5b48a46).
      - The row supply_rejection of ``signoff/frontend.toml`` (at most

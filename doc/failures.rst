@@ -243,9 +243,18 @@ Reference pulled to VDD by the OTA's input pair
    to its n-well and tail, which follow VDD, and that part of the reference
    filter is not filtered. Feeding the OTA's reference input from a copy of
    the reference low-pass gave -11.7 dB at fast_cold, which located the
-   path. The OTA now runs from the TIA's local supply, and its input
-   capacitance returns to a filtered node like the capacitor it shares the
-   node with (schematic -12.8 dB at fast_cold).
+   path. Running the OTA from the TIA's local supply gave -12.3 dB at
+   fast_cold on the extracted front end (``signoff run`` on commit 5b48a46),
+   but the OTA then lost the supply's 13 mV drop at slow_hot, and the margin
+   of its output range over the sink gate at 200 uA fell to 49.9 mV against
+   the 50 mV target (``range`` testbench on the same commit). The OTA is now
+   on VDD again, and a 16 kOhm rhigh resistor in each of its inputs keeps
+   the pair's capacitance off ref and avg above about 60 MHz. That gives
+   -12.5 dB at fast_cold and 51.9 mV of margin at slow_hot (``psrr`` and
+   ``range`` testbenches on commit 47d5b34). The remaining loss of margin
+   against the 58.0 mV before the local supplies (the same testbench on
+   commit 4f9b032) comes from VM, which the
+   OTA's inputs sit at and which falls with the local supply.
 
 Split low-pass capacitors outside the cell outline
    Two square capacitors of 19 and 15 um, the first split that matched the

@@ -10,9 +10,9 @@ of margin at each end on every corner.
 
 The figures below come from the ``range`` testbench, run as
 ``signoff sim signoff/frontend.toml range --corner CORNER --samples 0`` on
-commit cce7831, with the core cells extracted and the other cells schematic.
-The sink gate voltages are taken in the whole front end at its operating
-point.
+commit 47d5b34, with the whole front end extracted as one cell. The sink gate
+voltages are taken in the front end at its operating point, and the OTA
+alone is driven from the replica on its local supply, as in the front end.
 
 .. list-table::
    :header-rows: 1
@@ -26,33 +26,37 @@ point.
      - Margin, high end (mV)
    * - typical
      - 0.306
-     - 0.582
-     - 0.208 to 0.769
-     - 471
-     - 98
-     - 187
+     - 0.583
+     - 0.207 to 0.757
+     - 466
+     - 99
+     - 174
    * - slow_cold
-     - 0.372
+     - 0.373
      - 0.650
-     - 0.191 to 0.721
-     - 527
+     - 0.191 to 0.718
+     - 526
      - 181
-     - 71
+     - 68
    * - slow_hot
      - 0.303
      - 0.635
-     - 0.243 to 0.693
-     - 329
-     - 59
-     - 58
+     - 0.243 to 0.687
+     - 327
+     - 60
+     - 52
    * - fast_cold
-     - 0.277
-     - 0.526
-     - 0.194 to 0.806
-     - 523
-     - 84
-     - 280
+     - 0.278
+     - 0.527
+     - 0.193 to 0.782
+     - 512
+     - 85
+     - 255
 
 The tightest ends are both at slow_hot, where the OTA's low limit rises to
-0.24 V and its gain falls to about 330. The residual that this gain leaves is
-included in the offset rows, which are run over the whole mean range.
+0.24 V and its gain falls to about 330. The high end there lost 6 mV to the
+local supplies (58.0 mV from the same testbench on commit 4f9b032, built in
+``build/before`` by ``make supply-before``), because the OTA's inputs sit at VM,
+which falls with the local supply, and the top of its output range follows
+them. The residual that the OTA gain leaves is included in the offset rows,
+which are run over the whole mean range.

@@ -6,13 +6,13 @@ for the sampler that follows it. An inverter shunt-feedback TIA sets the
 transimpedance, a single-to-differential stage (S2D) compares its output with
 the RC-filtered output of a half-scale replica, and a first-order DC offset
 cancellation loop removes the mean photocurrent at the TIA input, so the mean
-never reaches the output as offset. The TIA, the replica and the OTA run from
-local supplies filtered from VDD, and the two low-pass capacitors return part
-of their charge to them, so supply noise does not reach the output as a
+never reaches the output as offset. The TIA and the replica run from local
+supplies filtered from VDD, and the two low-pass capacitors return part of
+their charge to them, so supply noise does not reach the output as a
 differential signal.
 
 ```
-                    VDD --[supply_filter x2]-- vlocal (tia, dcoc_ota, avg lowpass)
+                    VDD --[supply_filter x2]-- vlocal (tia, avg lowpass)
                      |  --[supply_filter]----- vlocal_rep (tia_replica, ref lowpass)
   IBIAS -->[bias]--pbias-->[dcoc_sink: P 20 uA]
              |               |
