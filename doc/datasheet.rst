@@ -166,9 +166,9 @@ above about 150 MHz neither inverter sees VDD. The two low-pass cells return
 average follow it as the TIA output does below the filter pole. The OTA's
 inputs are isolated by 16 kOhm rhigh resistors, because the input pair's
 capacitance to its n-well and tail would otherwise tie the reference to VDD
-at GHz. The local supplies drop 7.7 mV at slow_cold, 27 mV
-at typical and 52 mV at fast_cold at the operating point (``psrr``
-testbench, ``signoff sim`` on commit 8dd84a6).
+at GHz. The local supplies drop 7.6 mV at slow_cold, 27 mV at typical and
+52 mV at fast_cold at the operating point (``psrr`` testbench of ``signoff
+run`` on commit 47d5b34).
 
 The gain from VDD to OUTP minus OUTN, from 1 kHz to 10 GHz at a 100 uA mean,
 is held to at most -6 dB at every corner by a row of the project's own
@@ -221,7 +221,7 @@ the ISI from the eye (ISI = 1 - eye / (40 uA x Zt0)) and the residual output
 offset Vos, and solves 0.5 [Q((s - Vos)/sigma) + Q((s + Vos)/sigma)] = 1e-12
 with s = OMA x Zt0 x (1 - ISI)/2. OMA is optical power at 1 A/W. The stretch
 row uses each corner's own residual offset. At the largest offset of the 30
-mismatch samples (7.94 mV), the sensitivity misses -18 dBm at slow_cold,
+mismatch samples (7.69 mV), the sensitivity misses -18 dBm at slow_cold,
 slow_hot and ss_0c_1v08_bcs (see `Sensitivity by corner`_), most at
 ss_0c_1v08_bcs, where the transimpedance is lowest, so the offset takes the
 largest share of the signal.

@@ -214,9 +214,9 @@ would refuse although every row is met (B1).
        the local supply, the share in which the TIA output follows it, and
        the OTA's inputs are isolated by 16 kOhm rhigh resistors, because its
        input pair's capacitance to its n-well would otherwise tie the
-       reference to VDD at GHz (``doc/failures.rst``). The highest gain is now -12.3 dB at
+       reference to VDD at GHz (``doc/failures.rst``). The highest gain is now -12.5 dB at
        fast_cold and -18.9 dB at ss_0c_1v08_bcs, and the transimpedance there
-       60.17 dBOhm (``signoff run`` on commit 5b48a46).
+       60.15 dBOhm (``signoff run`` on commit 47d5b34).
      - The row supply_rejection of ``signoff/frontend.toml`` (at most
        -6 dB at every corner, -10 dB goal) and of
        ``signoff/supply_filter.toml``, and the planted fault
@@ -248,21 +248,21 @@ project, with first lines that say it is a deliberate test bug.
        slow_cold (``model`` testbench of ``signoff run`` on commit 77f8fc9,
        and on a patched copy of commit e6d314f).
      - The bandwidth row in the faults check of ``signoff run
-       signoff/frontend.toml`` (commit 5b48a46), with 1.120 GHz at
+       signoff/frontend.toml`` (commit 47d5b34), with 1.119 GHz at
        slow_cold against 1.4 GHz.
    * - ``ota_inputs_swapped`` in ``signoff/frontend.toml``
      - The offset-loop transconductor's inputs are exchanged at the top level,
        in the schematic and in the drawn routes alike, so LVS still matches
        and the loop has positive feedback.
      - The offset row in the faults check of ``signoff run
-       signoff/frontend.toml`` (commit 5b48a46), with 244 to 657 mV over the
+       signoff/frontend.toml`` (commit 47d5b34), with 367 to 658 mV over the
        five corners against 15 mV.
    * - ``split_cap_to_vss`` in ``signoff/frontend.toml``
      - The upper low-pass capacitor is entered with its bottom plate on VSS
        and drawn with that plate joined to the lower one's, so the whole
        low-pass capacitor returns to VSS as before the local supplies.
      - The supply_rejection row in the faults check of ``signoff run
-       signoff/frontend.toml`` (commit 5b48a46), with -1.1 to +2.0 dB over
+       signoff/frontend.toml`` (commit 47d5b34), with -1.0 to +2.1 dB over
        the five corners against -6 dB.
 
 A slip that only the extracted bandwidth would see was tried first and

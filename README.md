@@ -49,44 +49,44 @@ manual is `doc/datasheet.rst`.
 
 Every row of the specification is met at every corner on the drawn front
 end, extracted as one cell with its top-level routes, and every configuration
-in `signoff/` ends in SIGNOFF PASS (`signoff run` on commit 5b48a46). Besides
+in `signoff/` ends in SIGNOFF PASS (`signoff run` on commit 47d5b34). Besides
 the four locked corners, `signoff/frontend.toml` runs the crossing
 ss_0c_1v08_bcs (slow transistors at 1.08 V and 0 C with fast poly and MIM),
 where the transimpedance is lowest. The worst corner of each row:
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
-| transimpedance | at least 60 dBOhm | 60.17 dBOhm | ss_0c_1v08_bcs | extracted top |
-| bandwidth | at least 1.4 GHz | 1.553 GHz | slow_cold | extracted top |
-| input noise at 200 uA | at most 1.2 uA | 0.428 uA | slow_hot | extracted top |
-| eye, 40 uA peak-to-peak | at least 25 mV | 40.8 mV | ss_0c_1v08_bcs | extracted top |
-| offset, 0 to 200 uA | at most 15 mV | 2.41 mV | slow_hot | extracted top |
-| offset, 30 mismatch samples | at most 15 mV | 7.94 mV | slow_cold | extracted top |
-| loop phase margin | at least 60 deg | 76.4 deg | slow_cold | extracted top |
+| transimpedance | at least 60 dBOhm | 60.15 dBOhm | ss_0c_1v08_bcs | extracted top |
+| bandwidth | at least 1.4 GHz | 1.552 GHz | slow_cold | extracted top |
+| input noise at 200 uA | at most 1.2 uA | 0.425 uA | slow_hot | extracted top |
+| eye, 40 uA peak-to-peak | at least 25 mV | 40.7 mV | ss_0c_1v08_bcs | extracted top |
+| offset, 0 to 200 uA | at most 15 mV | 2.39 mV | slow_hot | extracted top |
+| offset, 30 mismatch samples | at most 15 mV | 7.69 mV | slow_cold | extracted top |
+| loop phase margin | at least 60 deg | 76.0 deg | slow_cold | extracted top |
 | power | at most 9 mW at typical | 4.85 mW | typical | extracted top |
 | function | 0 errors | 0 | every corner | extracted top |
-| TIA peaking | at most 2 dB | 0.80 dB | fast_cold | extracted top |
+| TIA peaking | at most 2 dB | 0.82 dB | fast_cold | extracted top |
 | replica peaking | at most 2 dB | 0.04 dB | ss_0c_1v08_bcs | extracted top |
-| start-up and settling | at most 100 us | 22.3 us | slow_cold | extracted top |
-| model bandwidth error | at most 15 % | 2.19 % | fast_cold | model against extracted top |
-| sensitivity, stretch | at most -18 dBm | -20.30 dBm | slow_hot | error budget on extracted top |
-| high-pass corner, stretch | at most 200 kHz | 133.2 kHz | fast_cold | extracted top |
-| supply gain, the project's own | at most -6 dB (goal -10) | -12.3 dB | fast_cold | extracted top |
+| start-up and settling | at most 100 us | 22.2 us | slow_cold | extracted top |
+| model bandwidth error | at most 15 % | 2.54 % | fast_cold | model against extracted top |
+| sensitivity, stretch | at most -18 dBm | -20.32 dBm | slow_hot | error budget on extracted top |
+| high-pass corner, stretch | at most 200 kHz | 133.9 kHz | fast_cold | extracted top |
+| supply gain, the project's own | at most -6 dB (goal -10) | -12.5 dB | fast_cold | extracted top |
 
 The supply gain is the highest gain from VDD to OUTP minus OUTN from 1 kHz
 to 10 GHz at a 100 uA mean. On commit 4f9b032, before the local supplies, it
 was +5.7 to +13.3 dB (`make supply-before`). The local supplies drop 6.5 mV
-at ss_0c_1v08_bcs, 7.7 mV at slow_cold, 27 mV at typical and 52 mV at
-fast_cold (`psrr` testbench, `signoff sim` on commit 8dd84a6), which moved
-the transimpedance at ss_0c_1v08_bcs from 60.39 dBOhm (commit 77f8fc9) to
-60.17 dBOhm.
+at ss_0c_1v08_bcs, 7.6 mV at slow_cold, 27 mV at typical and 52 mV at
+fast_cold (`psrr` testbench in the same run), which moved the
+transimpedance at ss_0c_1v08_bcs from 60.39 dBOhm (commit 77f8fc9) to
+60.15 dBOhm.
 
 Power is 1.56 mW at slow_cold and 9.66 mW at fast_cold, because the inverter
 and the S2D are biased by VM alone, and only typical is limited. The largest
-offset of the 30 mismatch samples is 7.94 mV (seed 3), against 5.99 mV on
+offset of the 30 mismatch samples is 7.69 mV (seed 12), against 5.99 mV on
 commit 77f8fc9 and the 9 mV of the offset budget. The cause of the rise was
-not looked into. At that offset the error budget gives -17.76 dBm at slow_cold,
--17.68 dBm at slow_hot and -16.65 dBm at ss_0c_1v08_bcs, short of the
+not looked into. At that offset the error budget gives -17.86 dBm at slow_cold,
+-17.77 dBm at slow_hot and -16.75 dBm at ss_0c_1v08_bcs, short of the
 stretch -18 dBm, which the row judges at each corner's own offset. Every
 corner's figures, the noise contributors, the supply rejection, the output
 common-mode level, the input range, the model's parameters and the drawn
@@ -213,7 +213,7 @@ capacitance, and each output carries the sampler's 100 fF.
 | `range` | sink gate in the front end against the OTA output range | see `doc/sink_range.rst` |
 | `budget` | command testbench: the `noise`, `eye` and `offset` decks at one corner, into the error budget | sensitivity_dbm, noise_uv, zt_ohm, eye_mv, isi, offset_mv, oma_uw |
 | `model` | command testbench: block runs of the sink, tia, s2d, input, OTA and noise at a 100 uA mean (noise at 200 uA), a pole-pair fit to the combined tia and s2d response, then the compiled model and the whole front end in AC | bw_error_pct, fit_error_pct, zt0_dbohm, f0_ghz, q, delay_ps, hp_khz, in_density_pa, cin_ff, bw_model_ghz, bw_circuit_ghz, frontend_transistors, frontend_wiring_ff |
-| `psrr` | AC on VDD at a 100 uA mean, 1 kHz to 10 GHz (row supply_rejection, the project's own) | supply_gain_1mhz_db, supply_gain_100mhz_db, supply_gain_1ghz_db, supply_gain_max_db |
+| `psrr` | AC on VDD at a 100 uA mean, 1 kHz to 10 GHz (row supply_rejection, the project's own) | supply_gain_1mhz_db, supply_gain_100mhz_db, supply_gain_1ghz_db, supply_gain_max_db, local_drop_mv, replica_drop_mv (VDD less each local supply at the operating point) |
 | `input_range` | the `function` pattern at full extinction, 400 uA peak-to-peak on a 200 uA mean and 200 uA on a 100 uA mean, copied from the 40 uA source by a current-controlled source of gain 10 or 5 (no row) | swing_400u_errors, swing_400u_eye_mv, swing_200u_errors, swing_200u_eye_mv, eye_min_mv, errors (both runs together) |
 
 The eye measurement (`kimtia/eye.py`) folds the differential output at one
