@@ -252,7 +252,7 @@ The loop's high-pass makes the baseline wander with long runs of equal bits.
 ``make wander`` runs 2^18 bits of PRBS31 through the model at each corner and
 records the drift of the eye centre and the eye against run length (see
 `Baseline wander`_). The centre drifts by under 2.5 mV and the eye closes by
-1.5 to 2.5 mV over the segment at every corner (commit 1ac4836).
+1.5 to 2.5 mV over the segment at every corner (commit 43c2701).
 
 Model
 -----
