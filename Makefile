@@ -1,5 +1,5 @@
 PYTHON ?= python3
-BENCHES := ac noise eye function offset loop startup replica range budget model
+BENCHES := ac noise eye function offset loop startup replica range psrr input_range budget model
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
