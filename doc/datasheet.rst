@@ -242,9 +242,9 @@ The start-up testbench ramps VDD and IBIAS over 1 us in the dark and with
 settles within 15 mV in under 25 us at every corner.
 
 Beyond the locked corners, with fast NMOS at 100 C, the sink carries its
-dark 20 uA at a gate voltage 17 to 50 mV under the OTA's half-gain floor, so
+dark 20 uA at a gate voltage 16 to 47 mV under the OTA's half-gain floor, so
 the loop works there on a lower OTA gain. It still holds the offset to
-3.74 mV, and to 9.04 mV over 30 mismatch seeds (see `Crossed corners`_).
+3.81 mV, and to 11.11 mV over 30 mismatch seeds (see `Crossed corners`_).
 
 .. image:: plot_startup_slow_cold.png
 

@@ -187,7 +187,10 @@ would refuse although every row is met (B1).
        that R1 asks to be 50 mV is -50 to -17 mV at the four ff corners at
        100 C and at fs, 100 C, and 32 mV at sf, 100 C (``range`` testbench
        of ``make crossed`` on commit e6d314f). The loop still holds the output: at most 3.74 mV of offset
-       there without mismatch and 9.04 mV over 30 seeds.
+       there without mismatch and 9.04 mV over 30 seeds. With the local
+       supplies the margin is -47 to -16 mV there and 33 mV at sf, 100 C,
+       with at most 3.81 mV of offset and 11.11 mV over 30 seeds
+       (``make crossed`` on commit b379990).
      - minor
      - None yet. The floor is two stacked saturation voltages of the
        cascoded mirror at 100 C: a cascode self-bias resistor of half the

@@ -96,7 +96,7 @@ and `doc/datasheet.rst` describes them.
 
 `make crossed` runs the block testbenches outside CI at 21 more crossings of
 process, supply, temperature and passives (`corners/crossed.toml`), and
-`doc/crossed.rst` records what it gave, misses included. On commit e6d314f
+`doc/crossed.rst` records what it gave, misses included. On commit b379990
 every row of the specification held at all 25 corners, and the only figures
 past their bound are the sink-gate margins listed below.
 
