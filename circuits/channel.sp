@@ -1,3 +1,6 @@
+.include ldo.sp
+.include frontend.sp
+
 .subckt channel VDDH VSS VREF EN IN IBIAS OUTP OUTN
 xldo VDDH VSS VREF EN IBIAS vdd ldo
 xfe vdd VSS IN IBIAS OUTP OUTN frontend

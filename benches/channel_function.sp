@@ -1,0 +1,38 @@
+kimtiafrontend channel_function: prbs7 at 2.5 Gb/s, 40 uA peak-to-peak on 20 and 180 uA means
+
+.include circuits/frontend.sp
+.include circuits/ldo.sp
+.include circuits/channel.sp
+.include benches/prbs7_data.inc
+
+vddh VDDH 0 {vdd}
+vref VREF 0 {vref}
+ven EN 0 {vdd}
+vbias BIASSUPPLY 0 {vdd}
+vcathode CATHODE 0 {vdd}
+ibias BIASSUPPLY IBIAS dc 20u
+
+* photodiode and sampler
+iphoto CATHODE IN dc 20u
+xdata CATHODE IN prbs7_data
+cjunction IN CATHODE 150f
+cpad IN 0 100f
+xch VDDH 0 VREF EN IN IBIAS OUTP OUTN channel
+csamplep OUTP 0 100f
+csamplen OUTN 0 100f
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn)
+
+foreach mean 20u 180u
+  alter iphoto dc = $mean
+  tran 2p 153.4n 0 5p
+  let vdiff = v(outp) - v(outn)
+  let op_offset_mv = vdiff[0] * 1000
+  echo "op_offset_mv_$mean = $&op_offset_mv"
+  wrdata mean_$mean vdiff
+end
+.endc
+.end

@@ -1,0 +1,62 @@
+kimtiafrontend enable: start-up from EN rising, with the front end at 0 and 200 uA and with no load
+
+.include circuits/frontend.sp
+.include circuits/ldo.sp
+.include circuits/channel.sp
+
+vddh VDDH 0 {vdd}
+vref VREF 0 {vref}
+ven EN 0 pwl(0 0 1u 0 1.01u {vdd})
+vbias BIASSUPPLY 0 {vdd}
+ibias BIASSUPPLY IBIAS dc 20u
+vcathode CATHODE 0 {vdd}
+
+* photodiode and sampler
+iphoto CATHODE IN dc 0
+cjunction IN CATHODE 150f
+cpad IN 0 100f
+xch VDDH 0 VREF EN IN IBIAS OUTP OUTN channel
+csamplep OUTP 0 100f
+csamplen OUTN 0 100f
+
+* the ldo alone with no load, its tail mirrored from the channel's bias diode
+vddhalone VDDHALONE 0 {vdd}
+xalone VDDHALONE 0 VREF EN IBIAS VDDALONE ldo
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(xch.vdd) v(outp) v(outn) v(vddalone) v(en)
+
+* EN rises at 1 us: VDD within 1 % of its final value by 21 us, and the
+* output offset within 15 mV from 101 us on
+foreach mean 0 200u
+  alter iphoto dc = $mean
+  tran 20n 121u 0 50n
+  let vdd = v(xch.vdd)
+  let offset = abs(v(outp) - v(outn)) * 1000
+  wrdata enable_$mean vdd offset v(vddalone)
+
+  meas tran final avg vdd from=111u to=121u
+  meas tran at20 find vdd at=21u
+  meas tran peak max vdd
+  meas tran worst_offset max offset from=101u to=121u
+  let error = abs(at20 - final) / final * 100
+  echo "vdd_error_pct = $&error"
+  echo "vdd_peak_v = $&peak"
+  echo "offset_mv = $&worst_offset"
+  echo "vdd_final_v = $&final"
+
+  if $mean = 0
+    let alone = v(vddalone)
+    meas tran alone_final avg alone from=111u to=121u
+    meas tran alone_at20 find alone at=21u
+    meas tran alone_peak max alone
+    let alone_error = abs(alone_at20 - alone_final) / alone_final * 100
+    echo "noload_error_pct = $&alone_error"
+    echo "noload_peak_v = $&alone_peak"
+    echo "noload_final_v = $&alone_final"
+  end
+end
+.endc
+.end
