@@ -47,11 +47,14 @@ build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
 	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -r $< -rd output=$@; status=$$?; rm -rf $$scratch; exit $$status
 
-# the top level places the drawn cells from their own GDS
-build/gds/frontend.gds: $(addprefix build/gds/,$(addsuffix .gds,$(filter-out frontend,$(LAYOUTS))))
+# the top levels place the drawn cells from their own GDS
+FRONTEND_CELLS := tia tia_replica supply_filter lowpass dcoc_ota dcoc_sink bias s2d
+LDO_CELLS := ldo_amp ldo_pass ldo_decap ldo_divider
+build/gds/frontend.gds: $(addprefix build/gds/,$(addsuffix .gds,$(FRONTEND_CELLS)))
+build/gds/channel.gds: $(addprefix build/gds/,$(addsuffix .gds,frontend $(LDO_CELLS)))
 
-# the integrator's abstract of the top cell, never committed
-views: build/lef/frontend.lef
+# the integrator's abstracts of the top cells, never committed
+views: build/lef/frontend.lef build/lef/channel.lef
 
 build/lef/%.lef: build/gds/%.gds layout/lef.py views/%.v
 	@mkdir -p build/lef
@@ -67,10 +70,10 @@ layout-png: layout
 pattern:
 	$(PYTHON) -m kimtia.prbs benches/prbs7_data.inc
 
-# verilog-a model of the front end, compiled by openvaf
-model: build/model/frontend.osdi
+# verilog-a models of the front end and the channel, compiled by openvaf
+model: build/model/frontend.osdi build/model/channel.osdi
 
-build/model/frontend.osdi: model/frontend.va
+build/model/%.osdi: model/%.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
