@@ -150,8 +150,8 @@ stretch rows included (see `Specification rows`_).
 .. image:: plot_eye_slow_cold.png
 
 Power is limited at typical only. It spreads by about 6 times over the
-corners, because the inverter and the S2D are biased by VM alone. A
-regulator for each channel would hold it, and is not part of this design.
+corners, because the inverter and the S2D are biased by VM alone. The
+channel's LDO (see `Channel`_) holds VDD at 1.15 V over its corners.
 
 Supply rejection
 ----------------
@@ -311,6 +311,190 @@ pins. The Verilog stub ``views/frontend.v`` declares module frontend with the
 ports in the order VDD, VSS, IN, IBIAS, OUTP, OUTN and their directions, and
 has no behaviour. The Verilog-A model ``model/frontend.va`` carries the
 behaviour between IN, OUTP, OUTN and VSS (see `Model`_).
+
+Channel
+-------
+
+The channel is the front end behind a low-dropout regulator (LDO) of its
+own, drawn as the cell channel. The LDO makes the front end's 1.15 V VDD from
+VDDH, isolates it from the rail and from neighbouring channels, and powers
+the channel down when EN is low. The front end is unchanged and keeps its own
+rows and corners on a direct supply. The channel's rows are the project's
+own and are judged in ``signoff/channel.toml`` at corners of its own, on the
+channel extracted as one cell with its routes.
+
+::
+
+    VDDH --+----------------------+------------+
+           |                      |            |
+        [ldo_pass]--gate--<[ldo_amp]<--IBIAS   |
+           |     ^ EN          ^   ^ EN        |
+           |     |             |   +--fb----+  |
+          VDD ---+-------------+------------[ldo_divider]<-- VREF, enb
+           |                                   vreff
+        [ldo_decap]
+           |
+        [frontend] -- IN, IBIAS, OUTP, OUTN
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Cell
+     - Function
+     - Main devices
+   * - ldo_amp
+     - error amplifier, VREFF against FB; its tail mirrors the front end's
+       IBIAS diode and opens when EN is low
+     - NMOS pair of 16 um by 2 um in common centroid, PMOS mirror, 8 uA tail
+       with an EN switch
+   * - ldo_pass
+     - pass device, the compensation at its gate, and the EN switches that
+       pull the gate to VDDH and VDD to VSS
+     - PMOS of 1,000 um by 0.3 um, 2 pF cap_cmim from the gate to VDDH
+       stacked above it, EN inverter
+   * - ldo_decap
+     - output decoupling
+     - NMOS of 8,400 um2 of gate at l = 3 um with two cap_cmim stacked above,
+       about 120 pF in 10,490 um2
+   * - ldo_divider
+     - VDD divider, the VREF filter that is also the soft start, and its
+       discharge when EN is low
+     - 23 equal rppd units interleaved about a common centre (FB = 12/23 of
+       VDD), 600 kOhm of rhigh and 4 pF, NMOS switch
+
+The dominant pole of the loop is at the pass gate, with its capacitor to
+VDDH, so the pass device's source-gate voltage holds against VDDH and it
+shows its ro, not 1/gm, to the supply. The compensation is sized with the
+front end as the lightest load (2.0 mA at slow_cold), which puts the
+crossover at 2 to 3 MHz, under the output pole of the decoupling against the
+front end's supply impedance. The amplifier draws 8 uA and the divider
+19 uA.
+
+With EN low the pass gate is pulled to VDDH, the amplifier's tail opens, the
+VREF filter's capacitor is discharged and VDD is pulled to VSS, which only
+sinks the pass device's leakage. The channel then draws under 1 uA from
+VDDH. IBIAS keeps flowing into the front end's bias diode while EN is low,
+and VREF is loaded by about 1 uA through the filter's resistor into its
+discharge switch. At EN rising the filter recharges with a time constant
+near 2.5 us and VDD rises with it, so VDD never overshoots.
+
+Channel ports
+~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 30 44
+
+   * - Port
+     - Direction
+     - Condition
+     - Function
+   * - VDDH
+     - supply
+     - 1.35 to 1.5 V
+     - the only supply; at most 1.5 V, the lv devices' drain-source maximum
+   * - VSS
+     - ground
+     - 0 V
+     - substrate and ground
+   * - VREF
+     - input
+     - 0.6 V from the chip's shared reference
+     - sets VDD at 23/12 of VREF; about 1 uA flows in while EN is low
+   * - EN
+     - input
+     - VDDH logic level
+     - high runs the channel, low powers it down
+   * - IN
+     - input
+     - mean 0 to 200 uA into the pin
+     - photodiode anode
+   * - IBIAS
+     - input
+     - 20 uA into the pin
+     - bias current into the front end's diode; keeps flowing while EN is
+       low, and the LDO's amplifier mirrors its gate
+   * - OUTP, OUTN
+     - output
+     - 100 fF to VSS each
+     - differential output; both at 0 V while EN is low
+
+Channel operating conditions
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The channel is judged at five corners in which VDD stands for VDDH, with
+VREF at 0.6 V and IBIAS from its own source, so that the VDDH current is the
+channel's alone. The photodiode and the sampler are those of the front end.
+
+==========  =======  ==========  ========  =================
+Corner      Process  VDDH (V)    Temp (C)  Resistors and MIM
+==========  =======  ==========  ========  =================
+typical     tt       1.42        27        typical
+slow_cold   ss       1.35        0         wcs
+slow_hot    ss       1.35        100       wcs
+fast_cold   ff       1.35        0         bcs
+fast_hot    ff       1.50        100       bcs
+==========  =======  ==========  ========  =================
+
+fast_cold sets the dropout, with the highest load at the lowest VDDH, and
+fast_hot the leakage and the power. The rows and their figures are in
+`Channel rows`_, the power from VDDH beside the front end's own in `Channel
+power`_, and the drawn cells in `Channel cells`_.
+
+Channel supply rejection
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The LDO's loop holds VDDH off VDD below its crossover, and above it the pass
+device's ro works against the decoupling and the front end's supply
+impedance. The gain from VDDH to VDD is at most -30 dB from 1 kHz to 100 kHz
+(ldo_rejection) and rises to about -10 dB near 10 MHz. The gain from VDDH
+to OUTP minus OUTN is the product of that and the front end's own supply
+gain, and stays at or below CHANNEL_REJECTION_WORST dB from 1 kHz to 10 GHz
+at every corner (channel_rejection, at most -20 dB), both at a 100 uA mean
+(``ldo_psrr`` testbench, see `Channel rejection by corner`_).
+
+.. image:: plot_channel_supply.png
+
+Enable and power-down
+~~~~~~~~~~~~~~~~~~~~~
+
+The ``enable`` testbench starts with EN low, VDD at 0 and the pass gate at
+VDDH, and raises EN at 1 us with the front end at 0 and at 200 uA, and with
+the LDO alone and no load. VDD is within ENABLE_SETTLING % of its final value
+20 us after EN, never exceeds its final value by more than a few mV, and the
+differential output is within ENABLE_OFFSET mV of zero from 100 us after EN
+at every corner (`Channel rows`_). With EN low the channel draws
+POWERDOWN_UA uA from VDDH at fast_hot, with VDD at POWERDOWN_MV mV.
+
+.. image:: plot_channel_enable.png
+
+Channel noise
+~~~~~~~~~~~~~
+
+The ``channel_noise`` testbench runs ``.noise`` at a 200 uA mean through the
+channel and through the same front end on a noiseless supply set to the
+channel's VDD, at slow_hot. The LDO adds CHANNEL_NOISE_PCT % to the input noise,
+against the 10 % that channel_noise allows.
+
+Channel layout and views
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+CHANNEL_LAYOUT_TEXT
+
+The LEF abstract ``build/lef/channel.lef`` is built from the GDS by ``make
+views`` like the front end's, and signoff's lef check reads it in
+``signoff/channel.toml``. The Verilog stub ``views/channel.v`` declares
+module channel with the ports in the order VDDH, VSS, VREF, EN, IN, IBIAS,
+OUTP, OUTN. The Verilog-A model ``model/channel.va`` holds the front end's
+model behind a supply path: the LDO's ripple on VDD,
+ldo_dc (1 + s/wz) / (1 + s/(q wl) + s^2/wl^2), times the front end's own
+high-pass fe_gain s/(s + wf), with a soft start of tau_start on EN rising and
+outputs at 0 V and no supply current with EN low. Its parameters were fitted
+by hand to the channel at typical, and the ``channel_model`` testbench
+compares it with the extracted channel there (see `Channel model against the
+extracted channel`_). It leaves out the front end's offset-loop transient at
+start-up and the dependence of the rejection on corner.
 
 .. include:: results.rst
 

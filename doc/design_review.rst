@@ -9,7 +9,8 @@ then read cell by cell (F1 to F3), and the plan for the layout, the model and
 the error budget was read by itself (L1 to L4). Last, the block testbenches
 were run at crossings of the specification's ranges that the locked corners
 leave out (X1 and X2). The drawn front end was then read for what a user
-would refuse although every row is met (B1).
+would refuse although every row is met (B1), and the plan for the channel's
+LDO with power-down was read by itself (B2 to B5).
 
 .. list-table::
    :header-rows: 1
@@ -224,6 +225,65 @@ would refuse although every row is met (B1).
        -6 dB at every corner, -10 dB goal) and of
        ``signoff/supply_filter.toml``, and the planted fault
        ``split_cap_to_vss``.
+   * - B2
+     - With the dominant pole at the pass gate and about 100 pF on VDD, a
+       60 deg margin puts the crossover below the output pole at the
+       lightest load, so the loop has no gain left at 10 MHz. A 1 mA current
+       sink as the lightest load would put that pole near 1 MHz and need
+       about 1.5 nF of compensation, and no rejection row above 1 MHz could
+       hold.
+     - fatal
+     - The compensation is a 2 pF cap_cmim from the pass gate to VDDH,
+       beside the pass device's own 2 pF of gate, sized with the front end
+       itself as the load (2.0 mA at slow_cold, an incremental 114 Ohm). The
+       LDO's rejection is a mask, at most -30 dB from 1 to 100 kHz, with the
+       ro of the pass device against the decoupling and the front end above
+       the crossover. The channel's -20 dB is the product of that mask and
+       the front end's own residue. The LDO with no load runs only in the
+       ``enable`` testbench.
+     - The rows ldo_phase_margin (crossover CHANNEL_CROSSOVER, margin
+       CHANNEL_PM), ldo_rejection and channel_rejection of
+       ``signoff/channel.toml`` at every corner (``signoff run`` on commit
+       CHANNEL_COMMIT).
+   * - B3
+     - With VREF settled and its filter charged, EN rising shows the
+       amplifier 0.6 V of error, so it slews the pass gate down and the
+       excess current takes about 100 pF of decoupling up to VDDH, over the
+       front end's 1.32 V maximum.
+     - serious
+     - EN low also discharges the VREF filter's capacitor (``ldo_divider``),
+       and the filter (600 kOhm of rhigh and 4 pF, tau near 2.5 us) is the
+       soft start: VDD rises with VREFF.
+     - The rows enable_settling, enable_peak and enable_offset of
+       ``signoff/channel.toml`` at 0 and 200 uA from VDD at 0 and the pass
+       gate at VDDH, at every corner, with the LDO alone with no load
+       printed in the same run (``enable`` testbench, commit CHANNEL_COMMIT).
+   * - B4
+     - The amplifier's tail comes from IBIAS, which keeps flowing, so with
+       EN low the loop stays alive and works against the pull-down. A pass
+       device of 1,500 to 3,000 um leaks 1 to 7 uA with its gate at VDDH at
+       the fast corner and 100 C, and a 1.65 V rail would put more than the
+       lv devices' 1.5 V drain-source maximum across it.
+     - serious
+     - EN low pulls the pass gate to VDDH and opens the amplifier's tail
+       (``ldo_pass``, ``ldo_amp``). The pass device is 1,000 um at
+       l = 0.3 um, which leaks under 1 uA at fast_hot. VDDH runs from 1.35
+       to 1.5 V, and every node of the LDO lies between VSS and VDDH. The
+       datasheet states that IBIAS keeps flowing into its diode.
+     - The rows powerdown and powerdown_vdd of ``signoff/channel.toml``,
+       judged at fast_hot and printed at every corner (``ldo_power``
+       testbench, commit CHANNEL_COMMIT).
+   * - B5
+     - The front end's model has no VDDH, VREF or EN, no power-down and no
+       supply path, so an integrator's run with EN low would still show an
+       eye.
+     - moderate
+     - ``model/channel.va`` has the channel's ports, the soft start, outputs
+       at 0 V and no supply current with EN low, and the measured supply
+       rejection as the LDO's ripple on VDD times the front end's high-pass.
+     - ``tests/test_channel_model.py`` against the model's equations, and
+       the ``channel_model`` testbench of ``signoff/channel.toml`` against
+       the extracted channel at typical (commit CHANNEL_COMMIT).
 
 Planted faults
 --------------
@@ -267,6 +327,12 @@ project, with first lines that say it is a deliberate test bug.
      - The supply_rejection row in the faults check of ``signoff run
        signoff/frontend.toml`` (commit 47d5b34), with -1.0 to +2.1 dB over
        the five corners against -6 dB.
+   * - ``ldo_inputs_swapped`` in ``signoff/channel.toml``
+     - The gates of the LDO amplifier's input pair are exchanged, in the
+       schematic and in the drawn cell alike, so LVS still matches and the
+       LDO's loop has positive feedback.
+     - The vdd_regulated row in the faults check of ``signoff run
+       signoff/channel.toml`` (commit CHANNEL_COMMIT), with LDO_FAULT_FIGURE.
 
 A slip that only the extracted bandwidth would see was tried first and
 dropped, because no realistic one is caught at every corner. IN drawn on

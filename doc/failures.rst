@@ -264,3 +264,37 @@ Split low-pass capacitors outside the cell outline
    outline. They hold 6 % less capacitance than the 24 um square before, and
    the resistor is 54 um instead of 52 um long, so the averaging pole moves
    up by about 2 %.
+
+LDO amplifier output left on a stray net
+   The first schematic of ``ldo_amp`` named the drain of the VREFF-side input
+   device after the mirror's output device but not after the OUT port, so
+   the pair drove nothing. The operating point settled with VDD at 1 to
+   16 mV and the pass gate at VDDH at every corner, which the first
+   schematic run of the channel showed. The drain is now OUT.
+
+LDO with no load drifted high at fast_hot
+   With the input pair at 8 um by 1 um, the amplifier's gain at fast_hot,
+   1.5 V and no load left FB 16 mV above VREFF, because the pass gate must
+   sit within 0.18 V of VDDH to pass only the divider's and the
+   decoupling's current. VDD read 1.179 V. A pair of 16 um by 2 um raised
+   the gain and brings it to 1.176 V (``ldo_power`` testbench on the
+   schematic). With the front end as the load VDD stays within 10 mV of
+   1.15 V.
+
+LDO rejection at the edge of its mask with a 4 uA tail
+   With a 4 uA tail and 2 pF at the pass gate the crossover was 1.3 MHz at
+   slow_hot, and the gain from VDDH to VDD reached -30.3 dB at 100 kHz,
+   against at most -30 dB. An 8 uA tail doubles the amplifier's gm and the
+   crossover, which gives -33.8 dB there, with the phase margin still above
+   73 deg at every corner (``ldo_psrr`` and ``ldo_loop`` testbenches on the
+   drawn LDO cells joined by the schematic's wiring).
+
+Shorts and via enclosures in the drawn LDO cells
+   In ``ldo_decap`` a Via1 row on the gate strap ran under the VSS column
+   and later under the VDD column, so LVS found VDD shorted to VSS, both
+   fixed by stopping the via rows short of the columns. In ``ldo_pass`` the
+   widened Metal1 pads on the 0.16 um source and drain stripes ended
+   0.045 um beyond their outer vias, under the 0.05 um endcap of V1.c1, and
+   the vias now stay 0.1 um inside. In ``ldo_divider`` the capacitor's
+   bottom-plate via stack put Via1 cuts over the VSS rail's own, on another
+   grid, and the stack now starts at Metal2.

@@ -1,6 +1,7 @@
 # Generated-file writer: draws the datasheet's curves in doc/ from the run folders of
-# `signoff run signoff/frontend.toml` and, for the supply curves before the local supplies,
-# of the psrr testbench on commit 4f9b032 (`make supply-before`).
+# `signoff run signoff/frontend.toml` and `signoff run signoff/channel.toml` and, for the
+# supply curves before the local supplies, of the psrr testbench on commit 4f9b032
+# (`make supply-before`).
 # Run as: python3 scripts/datasheet_plots.py [RUNS] [DOC] [BEFORE], RUNS being build/signoff
 import sys
 from pathlib import Path
@@ -18,7 +19,9 @@ RUNS = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff")
 RUN = RUNS / "frontend" / "spec"
 DOC = Path(sys.argv[2] if len(sys.argv) > 2 else "doc")
 BEFORE = Path(sys.argv[3] if len(sys.argv) > 3 else "build/before/build/signoff/frontend.sim.psrr/spec")
+CHANNEL = RUNS / "channel" / "spec"
 CORNERS = tuple(config.corner_names("signoff/frontend.toml"))
+CHANNEL_CORNERS = tuple(config.corner_names("signoff/channel.toml"))
 SIZE = (6.0, 3.6)
 
 
@@ -122,6 +125,46 @@ def supply():
     save(figure, "plot_supply.png")
 
 
+def channel_supply():
+    figure, (ldo_axes, channel_axes) = plt.subplots(2, 1, figsize=(6.0, 6.0), sharex=True)
+    for index, corner in enumerate(CHANNEL_CORNERS):
+        curve = table(CHANNEL / "ldo_psrr" / corner / "ldo_psrr.dat")
+        ldo_axes.semilogx(curve["frequency"], curve["ldo_gain_db"], color=f"C{index}", label=corner)
+        channel_axes.semilogx(curve["frequency"], curve["channel_gain_db"], color=f"C{index}", label=corner)
+    ldo_axes.plot([1e3, 1e5], [-30, -30], color="black", linewidth=0.6, linestyle="--")
+    channel_axes.axhline(-20, color="black", linewidth=0.6, linestyle="--")
+    ldo_axes.set_ylabel("VDD over VDDH (dB)")
+    ldo_axes.set_title("ldo and channel supply rejection at 100 uA")
+    channel_axes.set_ylabel("OUTP - OUTN over VDDH (dB)")
+    channel_axes.set_xlabel("frequency (Hz)")
+    channel_axes.set_ylim(-160, 0)
+    for axes in (ldo_axes, channel_axes):
+        axes.grid(True, which="both", alpha=0.3)
+    ldo_axes.legend(fontsize=8)
+    save(figure, "plot_channel_supply.png")
+
+
+def channel_enable():
+    figure, (supply_axes, offset_axes) = plt.subplots(2, 1, figsize=(6.0, 5.0), sharex=True)
+    for index, corner in enumerate(CHANNEL_CORNERS):
+        for mean, style in (("0", "-"), ("200u", ":")):
+            curve = table(CHANNEL / "enable" / corner / f"enable_{mean}")
+            label = corner if mean == "0" else None
+            supply_axes.plot(curve["time"] * 1e6, curve["vdd"], color=f"C{index}", linestyle=style, label=label)
+            offset_axes.plot(curve["time"] * 1e6, curve["offset"], color=f"C{index}", linestyle=style)
+    supply_axes.axhline(1.32, color="black", linewidth=0.6, linestyle="--")
+    offset_axes.axhline(15, color="black", linewidth=0.6, linestyle="--")
+    offset_axes.set_yscale("symlog", linthresh=10)
+    supply_axes.set_ylabel("VDD (V)")
+    supply_axes.set_title("enable at 1 us, 0 uA (solid) and 200 uA (dotted)")
+    offset_axes.set_ylabel("|OUTP - OUTN| (mV)")
+    offset_axes.set_xlabel("time (us)")
+    for axes in (supply_axes, offset_axes):
+        axes.grid(True, alpha=0.3)
+    supply_axes.legend(fontsize=8)
+    save(figure, "plot_channel_enable.png")
+
+
 if __name__ == "__main__":
     DOC.mkdir(exist_ok=True)
     transimpedance()
@@ -129,3 +172,5 @@ if __name__ == "__main__":
     loop()
     startup()
     supply()
+    channel_supply()
+    channel_enable()

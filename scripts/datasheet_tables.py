@@ -12,6 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from kimtia import budget, config, spice  # noqa: E402
 
 CORNERS = tuple(config.corner_names("signoff/frontend.toml"))
+CHANNEL_CORNERS = tuple(config.corner_names("signoff/channel.toml"))
+LDO_CELLS = ("ldo_amp", "ldo_pass", "ldo_decap", "ldo_divider", "channel")
 CELLS = ("tia", "tia_replica", "supply_filter", "dcoc_sink", "s2d", "dcoc_ota", "lowpass", "bias")
 ROWS = (
     ("transimpedance", "transimpedance (dBOhm)", "at least 60", 2),
@@ -44,6 +46,22 @@ GROUPS = (
     ("in_s2d_ua", "S2D pair, loads, tails and degeneration"),
     ("in_resistors_elsewhere_ua", "poly resistors elsewhere (low-pass, bias, replica, supply filters)"),
     ("in_transistors_elsewhere_ua", "transistors elsewhere (replica, OTA, bias, supply decoupling)"),
+)
+CHANNEL_ROWS = (
+    ("vdd_regulated", "VDD at 0 to 200 uA (V)", "1.115 to 1.185", 4),
+    ("vdd_regulated_mismatch", "VDD, 30 mismatch samples (V)", "1.115 to 1.185", 4),
+    ("ldo_phase_margin", "ldo phase margin (deg)", "at least 60", 1),
+    ("ldo_rejection", "VDDH to VDD, 1 to 100 kHz (dB)", "at most -30", 1),
+    ("channel_rejection", "VDDH to OUTP - OUTN (dB)", "at most -20", 1),
+    ("channel_eye", "eye, 40 uA peak-to-peak (mV)", "at least 25", 1),
+    ("channel_function", "function (errors)", "0", 0),
+    ("channel_noise", "noise over the front end's own (x)", "at most 1.1", 3),
+    ("enable_settling", "VDD 20 us after EN (% from final)", "at most 1", 3),
+    ("enable_peak", "VDD peak after EN (V)", "at most 1.32", 3),
+    ("enable_offset", "offset 100 to 120 us after EN (mV)", "at most 15", 2),
+    ("quiescent", "ldo quiescent current (uA)", "at most 100", 1),
+    ("powerdown", "VDDH current, EN low (uA)", "at most 5 at fast_hot", 3),
+    ("powerdown_vdd", "VDD, EN low (mV)", "at most 50 at fast_hot", 3),
 )
 MEANS = ("0u", "100u", "200u")
 SWINGS = ("400u", "200u")
@@ -79,8 +97,8 @@ def table(header, rows):
     return "\n".join([rule, line(header), rule] + [line(row) for row in rows] + [rule, ""])
 
 
-def specification(run):
-    path = run / "frontend" / "spec" / "values.csv"
+def specification(run, name="frontend"):
+    path = run / name / "spec" / "values.csv"
     if not path.is_file():
         raise TableError(f"no {path}")
     values = {}
@@ -208,6 +226,91 @@ def model(run):
     return table(header, rows)
 
 
+def channel_bench(run, name, corner, log="run.log"):
+    return figures(run / "channel" / "spec" / name / corner / log)
+
+
+def channel_performance(run):
+    values = specification(run, "channel")
+    rows = []
+    for name, label, limit, digits in CHANNEL_ROWS:
+        row = [label, limit]
+        for corner in CHANNEL_CORNERS:
+            if (name, corner) in values:
+                value, sample = values[(name, corner)]
+                text = f"{0.0 if round(value, digits) == 0 else value:.{digits}f}"
+                row.append(text + (f" (seed {sample})" if sample else ""))
+            else:
+                row.append("")
+        if all(cell == "" for cell in row[2:]):
+            raise TableError(f"channel row {name} has no figure in the run")
+        rows.append(row)
+    return table(["Row", "Limit"] + list(CHANNEL_CORNERS), rows)
+
+
+def channel_power(run):
+    rows = []
+    for corner in CHANNEL_CORNERS:
+        eye = channel_bench(run, "channel_eye", corner)
+        power = channel_bench(run, "ldo_power", corner)
+        dc = channel_bench(run, "ldo_dc", corner)
+        own = ""
+        if corner in CORNERS:
+            own = f"{need(bench(run, 'eye', corner), 'power_mw', 'eye ' + corner):.2f}"
+        rows.append([corner, f"{need(eye, 'power_mw', 'channel_eye ' + corner):.2f}", own,
+                     f"{need(power, 'quiescent_ua', 'ldo_power ' + corner):.1f}",
+                     f"{need(power, 'powerdown_ua', 'ldo_power ' + corner):.3f}",
+                     f"{need(power, 'powerdown_vdd_mv', 'ldo_power ' + corner):.3f}",
+                     f"{need(dc, 'vdd_v', 'ldo_dc ' + corner):.4f}"])
+    header = ["Corner", "channel from VDDH (mW)", "front end alone (mW)", "ldo quiescent (uA)",
+              "EN low, VDDH (uA)", "EN low, VDD (mV)", "VDD (V)"]
+    return table(header, rows)
+
+
+def channel_supply(run):
+    rows = []
+    for corner in CHANNEL_CORNERS:
+        found = channel_bench(run, "ldo_psrr", corner)
+        loop = channel_bench(run, "ldo_loop", corner)
+        rows.append([corner] + [f"{need(found, name, 'ldo_psrr ' + corner):.1f}" for name in (
+            "ldo_gain_max_db", "ldo_gain_10mhz_db", "channel_gain_max_db")]
+            + [f"{need(loop, 'pm_deg', 'ldo_loop ' + corner):.1f}"])
+    return table(["Corner", "VDDH to VDD, 1 to 100 kHz (dB)", "VDDH to VDD at 10 MHz (dB)",
+                  "VDDH to OUTP - OUTN, highest (dB)", "ldo phase margin (deg)"], rows)
+
+
+def channel_enable(run):
+    rows = []
+    for corner in CHANNEL_CORNERS:
+        found = channel_bench(run, "enable", corner)
+        rows.append([corner] + [f"{need(found, name, 'enable ' + corner):.{digits}f}" for name, digits in (
+            ("noload_error_pct", 3), ("noload_peak_v", 3), ("noload_final_v", 4))])
+    return table(["Corner", "no load: VDD 20 us after EN (% from final)", "no load: VDD peak (V)",
+                  "no load: final VDD (V)"], rows)
+
+
+def channel_model(run):
+    found = channel_bench(run, "channel_model", "typical")
+    names = ("rejection_channel_max_db", "rejection_model_max_db", "rejection_error_db", "enable_cm_error_mv",
+             "on_current_channel_ma", "on_current_model_ma", "off_current_channel_ua", "off_current_model_ua")
+    return table(["Figure", "typical"], [[name, f"{need(found, name, 'channel_model'):.3f}"] for name in names])
+
+
+def channel_cells(run):
+    result = report(run, "channel")
+    checks = result["checks"]
+    rows = []
+    for cell in LDO_CELLS:
+        area = result["figures"].get(f"{cell}.area_um2")
+        wiring = checks["pex"]["figures"].get(f"{cell}.wiring_fF", {}).get("value")
+        if area is None or wiring is None:
+            raise TableError(f"channel: no area or wiring of {cell}")
+        rows.append([cell, f"{area:.0f}", item(checks, "drc", cell)["text"], item(checks, "lvs", cell)["text"],
+                     f"{wiring:.1f}"])
+    rows.append(["verdict of signoff/channel.toml", "", "", "", result["verdict"]])
+    return table(["Cell", "Area (um2)", "DRC", "LVS", "Wiring (fF)"], rows)
+
+
 def report(run, name):
     path = run / name / "report.json"
     if not path.is_file():
@@ -283,6 +386,27 @@ def main():
             "Fitted by the ``model`` testbench from block runs at a 100 uA mean (noise at 200 uA).\n",
             model(run),
             "Drawn cells\n-----------\n", drawn(run),
+            "Channel rows\n------------\n",
+            "The rows of ``signoff/channel.toml`` at its own corners, on the extracted channel (the\n"
+            "loop row on the drawn cells joined by the schematic's wiring).\n",
+            channel_performance(run),
+            "Channel power\n-------------\n",
+            "Power from VDDH during the eye run of the channel, beside the front end's own from its\n"
+            "direct supply at the corner of the same name (``eye`` testbench of ``signoff/frontend.toml``),\n"
+            "and the ``ldo_power`` and ``ldo_dc`` figures.\n",
+            channel_power(run),
+            "Channel rejection by corner\n---------------------------\n",
+            "From the ``ldo_psrr`` testbench at a 100 uA mean and the ``ldo_loop`` testbench.\n",
+            channel_supply(run),
+            "Enable with no load\n-------------------\n",
+            "The ldo alone in the ``enable`` testbench, printed and not judged.\n",
+            channel_enable(run),
+            "Channel model against the extracted channel\n-------------------------------------------\n",
+            "From the ``channel_model`` testbench at typical. The rejection error is the largest\n"
+            "difference at 1 MHz, 10 MHz, 100 MHz and 1 GHz, and the common-mode error the largest\n"
+            "from 5 to 50 us after EN rises at 1 us.\n",
+            channel_model(run),
+            "Channel cells\n-------------\n", channel_cells(run),
         ]
     except TableError as error:
         sys.exit(f"datasheet tables: {error}")
