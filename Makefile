@@ -3,7 +3,7 @@ BENCHES := ac noise eye function offset loop startup replica range psrr input_ra
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test pytest signoff pattern table layout layout-png views model wander plots supply-before crossed $(addprefix sim-,$(BENCHES))
+.PHONY: all sim test pytest signoff pattern table layout layout-png views extracted model wander plots supply-before crossed $(addprefix sim-,$(BENCHES))
 
 all: sim
 
@@ -22,7 +22,7 @@ table:
 	  if [ -f $$table ]; then cat $$table; else echo "$$bench: no table ($$table)"; exit 1; fi; \
 	done
 
-test: model pytest layout views signoff
+test: model pytest layout views extracted signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -59,6 +59,14 @@ views: build/lef/frontend.lef build/lef/channel.lef
 build/lef/%.lef: build/gds/%.gds layout/lef.py views/%.v
 	@mkdir -p build/lef
 	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -r layout/lef.py -rd gds=$< -rd cell=$* -rd verilog=views/$*.v -rd lef=$@; status=$$?; rm -rf $$scratch; exit $$status
+
+# the channel's extraction by Magic with its parallel fingers joined, which
+# signoff/channel.toml simulates in place of one instance a finger
+extracted: build/extracted/channel_joined.spice
+
+build/extracted/channel_joined.spice: build/gds/channel.gds scripts/join_fingers.py
+	signoff extract extraction/channel.toml channel
+	$(PYTHON) scripts/join_fingers.py build/extracted/channel.spice $@
 
 # regenerates the committed layout pictures
 layout-png: layout

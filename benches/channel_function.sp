@@ -22,6 +22,9 @@ csamplep OUTP 0 100f
 csamplen OUTN 0 100f
 
 .control
+* the sparse solver of KLU takes a third of the default one's time on the channel
+* in transient (the .noise runs keep the default)
+option klu
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)

@@ -39,3 +39,8 @@ def test_garbled_toml_fails(tmp_path):
     (tmp_path / "own.toml").write_text('[[corner]\nname = \n')
     with pytest.raises(config.ConfigError):
         config.corner_names(tmp_path / "own.toml")
+
+
+def test_the_channel_runs_its_own_corners():
+    assert config.corner_names("signoff/channel.toml") == [
+        "typical", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]

@@ -9,7 +9,9 @@ cancellation loop removes the mean photocurrent at the TIA input, so the mean
 never reaches the output as offset. The TIA and the replica run from local
 supplies filtered from VDD, and the two low-pass capacitors return part of
 their charge to them, so supply noise does not reach the output as a
-differential signal.
+differential signal. The channel is the front end behind a low-dropout
+regulator of its own, with a power-down, drawn as one cell (see
+[Channel](#channel)).
 
 ```
                     VDD --[supply_filter x2]-- vlocal (tia, avg lowpass)
@@ -30,10 +32,11 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, built from the
 kit's sg13_lv_nmos, sg13_lv_pmos, rppd, rhigh and cap_cmim devices, and
 `circuits/supply_filter.sp` is one unit of the local supplies (rppd and MOS
 decoupling), two for the TIA and one for the replica.
-`circuits/frontend.sp` only wires the blocks. Every cell and the whole front
-end are drawn by KLayout scripts in `layout/`, and the testbenches simulate
-the front end extracted as one cell with its top-level routes. The reference
-manual is `doc/datasheet.rst`.
+`circuits/frontend.sp` only wires the blocks, and `circuits/ldo.sp` and
+`circuits/channel.sp` wire the LDO and the channel. Every cell, the whole
+front end and the channel are drawn by KLayout scripts in `layout/`, and the
+testbenches simulate the front end or the channel extracted as one cell with
+its top-level routes. The reference manual is `doc/datasheet.rst`.
 
 ## Ports
 
