@@ -22,8 +22,8 @@ csamplep OUTP 0 100f
 csamplen OUTN 0 100f
 
 .control
-* the sparse solver of KLU takes a third of the default one's time on the channel
-* in transient (the .noise runs keep the default)
+* KLU takes a third of the default solver's time on this run; the .noise and the
+* long enable runs keep the default, where KLU is no faster
 option klu
 set wr_singlescale
 set wr_vecnames

@@ -24,9 +24,6 @@ vddhalone VDDHALONE 0 {vdd}
 xalone VDDHALONE 0 VREF EN IBIAS VDDALONE ldo
 
 .control
-* the sparse solver of KLU takes a third of the default one's time on the channel
-* in transient (the .noise runs keep the default)
-option klu
 set wr_singlescale
 set wr_vecnames
 save v(xch.vdd) v(outp) v(outn) v(vddalone) v(en)
