@@ -27,12 +27,12 @@ parameter real cvdd = 150e-12 from [0:inf);          // capacitance on VDD, char
 parameter real rbias = 16.5e3 from (0:inf);          // IBIAS diode as a resistor, ohm
 
 // supply rejection: VDDH to VDD, then VDD to the differential output
-parameter real ldo_dc = 1.6e-3 from [0:inf);         // VDDH to VDD at low frequency
-parameter real ldo_fz = 25e3 from (0:inf);           // where the loop gain starts to fall, Hz
-parameter real ldo_f0 = 10e6 from (0:inf);           // pole pair of the loop crossover and the decoupling, Hz
-parameter real ldo_q = 0.35 from (0:inf);
-parameter real fe_gain = 0.2 from [0:inf);           // VDD to the differential output at high frequency
-parameter real fe_fc = 60e6 from (0:inf);            // high-pass corner of the front end's own rejection, Hz
+parameter real ldo_dc = 2.0e-3 from [0:inf);         // VDDH to VDD at low frequency
+parameter real ldo_fz = 14e3 from (0:inf);           // where the loop gain starts to fall, Hz
+parameter real ldo_f0 = 8e6 from (0:inf);            // pole pair of the loop crossover and the decoupling, Hz
+parameter real ldo_q = 0.14 from (0:inf);
+parameter real fe_gain = 0.097 from [0:inf);         // VDD to the differential output at high frequency
+parameter real fe_fc = 7.3e6 from (0:inf);           // high-pass corner of the front end's own rejection, Hz
 
 real w0, whp, wz, wl, wf, sensed, on, tau, share, awake, coupled;
 
