@@ -450,7 +450,7 @@ device's ro works against the decoupling and the front end's supply
 impedance. The gain from VDDH to VDD is at most -30 dB from 1 kHz to 100 kHz
 (ldo_rejection) and rises to about -10 dB near 10 MHz. The gain from VDDH
 to OUTP minus OUTN is the product of that and the front end's own supply
-gain, and stays at or below CHANNEL_REJECTION_WORST dB from 1 kHz to 10 GHz
+gain, and stays at or below -34.3 dB from 1 kHz to 10 GHz
 at every corner (channel_rejection, at most -20 dB), both at a 100 uA mean
 (``ldo_psrr`` testbench, see `Channel rejection by corner`_).
 
@@ -461,11 +461,11 @@ Enable and power-down
 
 The ``enable`` testbench starts with EN low, VDD at 0 and the pass gate at
 VDDH, and raises EN at 1 us with the front end at 0 and at 200 uA, and with
-the LDO alone and no load. VDD is within ENABLE_SETTLING % of its final value
-20 us after EN, never exceeds its final value by more than a few mV, and the
-differential output is within ENABLE_OFFSET mV of zero from 100 us after EN
+the LDO alone and no load. VDD is within 0.50 % of its final value
+20 us after EN (slow_cold), never exceeds its final value, and the
+differential output is within 3.63 mV of zero from 100 us after EN
 at every corner (`Channel rows`_). With EN low the channel draws
-POWERDOWN_UA uA from VDDH at fast_hot, with VDD at POWERDOWN_MV mV.
+0.76 uA from VDDH at fast_hot, with VDD at 0.23 mV.
 
 .. image:: plot_channel_enable.png
 
@@ -474,13 +474,32 @@ Channel noise
 
 The ``channel_noise`` testbench runs ``.noise`` at a 200 uA mean through the
 channel and through the same front end on a noiseless supply set to the
-channel's VDD, at slow_hot. The LDO adds CHANNEL_NOISE_PCT % to the input noise,
+channel's VDD, at slow_hot. The LDO adds 0.2 % to the input noise,
 against the 10 % that channel_noise allows.
 
 Channel layout and views
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-CHANNEL_LAYOUT_TEXT
+The channel is drawn as the cell channel by ``layout/channel.py``, which
+places the drawn front end and the four LDO cells from their own GDS. The
+LDO sits in a row 10 um above the front end: the decoupling at the left, the
+pass device right of it with its VDD strip facing the decoupling's VDD
+column, then the amplifier and the divider. The small signals run in the
+channel between the row and the front end. VDD leaves the decoupling's top
+plate on a TopMetal1 strip 5 um wide, straight down to the front end's own
+TopMetal1 strap that feeds its supply filter units, and also reaches the
+front end's VDD lane at its top edge. The front end's VSS lane is extended
+up into the decoupling's VSS column. VDDH enters at the top edge on the pass
+device's VDDH strip, VREF and EN at the right edge, and IN, IBIAS, VSS,
+OUTP and OUTN are the front end's own pins. The cell is 242.8 um by
+298.96 um (72,590 um2), and every cell of ``signoff/channel.toml`` passes
+the kit's DRC and matches its schematic in LVS. The testbenches simulate the
+channel from Magic's extraction with its parallel fingers joined into one
+instance each (``make extracted``), which ``signoff/channel.toml`` names as
+the channel's own extraction, because ngspice's time grows with the number of
+transistor instances; the eye at typical is 64.883 mV on both netlists.
+
+.. image:: layout_channel.png
 
 The LEF abstract ``build/lef/channel.lef`` is built from the GDS by ``make
 views`` like the front end's, and signoff's lef check reads it in

@@ -48,20 +48,20 @@ GROUPS = (
     ("in_transistors_elsewhere_ua", "transistors elsewhere (replica, OTA, bias, supply decoupling)"),
 )
 CHANNEL_ROWS = (
-    ("vdd_regulated", "VDD at 0 to 200 uA (V)", "1.115 to 1.185", 4),
-    ("vdd_regulated_mismatch", "VDD, 30 mismatch samples (V)", "1.115 to 1.185", 4),
-    ("ldo_phase_margin", "ldo phase margin (deg)", "at least 60", 1),
-    ("ldo_rejection", "VDDH to VDD, 1 to 100 kHz (dB)", "at most -30", 1),
-    ("channel_rejection", "VDDH to OUTP - OUTN (dB)", "at most -20", 1),
-    ("channel_eye", "eye, 40 uA peak-to-peak (mV)", "at least 25", 1),
-    ("channel_function", "function (errors)", "0", 0),
-    ("channel_noise", "noise over the front end's own (x)", "at most 1.1", 3),
-    ("enable_settling", "VDD 20 us after EN (% from final)", "at most 1", 3),
-    ("enable_peak", "VDD peak after EN (V)", "at most 1.32", 3),
-    ("enable_offset", "offset 100 to 120 us after EN (mV)", "at most 15", 2),
-    ("quiescent", "ldo quiescent current (uA)", "at most 100", 1),
-    ("powerdown", "VDDH current, EN low (uA)", "at most 5 at fast_hot", 3),
-    ("powerdown_vdd", "VDD, EN low (mV)", "at most 50 at fast_hot", 3),
+    ("vdd_regulated", "VDD at 0 to 200 uA (V)", "1.115 to 1.185", 4, "range"),
+    ("vdd_regulated_mismatch", "VDD, 30 mismatch samples (V)", "1.115 to 1.185", 4, "range"),
+    ("ldo_phase_margin", "ldo phase margin (deg)", "at least 60", 1, "min"),
+    ("ldo_rejection", "VDDH to VDD, 1 to 100 kHz (dB)", "at most -30", 1, "max"),
+    ("channel_rejection", "VDDH to OUTP - OUTN (dB)", "at most -20", 1, "max"),
+    ("channel_eye", "eye, 40 uA peak-to-peak (mV)", "at least 25", 1, "min"),
+    ("channel_function", "function (errors)", "0", 0, "max"),
+    ("channel_noise", "noise over the front end's own (x)", "at most 1.1", 3, "max"),
+    ("enable_settling", "VDD 20 us after EN (% from final)", "at most 1", 3, "max"),
+    ("enable_peak", "VDD peak after EN (V)", "at most 1.32", 3, "max"),
+    ("enable_offset", "offset 100 to 120 us after EN (mV)", "at most 15", 2, "max"),
+    ("quiescent", "ldo quiescent current (uA)", "at most 100", 1, "max"),
+    ("powerdown", "VDDH current, EN low (uA)", "at most 5 at fast_hot", 3, "max"),
+    ("powerdown_vdd", "VDD, EN low (mV)", "at most 50 at fast_hot", 3, "max"),
 )
 MEANS = ("0u", "100u", "200u")
 SWINGS = ("400u", "200u")
@@ -230,18 +230,33 @@ def channel_bench(run, name, corner, log="run.log"):
     return figures(run / "channel" / "spec" / name / corner / log)
 
 
+def channel_values(run):
+    """Every value of each channel row at each corner, the mismatch samples under their corner."""
+    path = run / "channel" / "spec" / "values.csv"
+    if not path.is_file():
+        raise TableError(f"no {path}")
+    values = {}
+    with open(path) as handle:
+        for record in csv.DictReader(handle):
+            corner = record["where"].split(" sample")[0]
+            values.setdefault((record["row"], corner), []).append(float(record["value"]))
+    return values
+
+
 def channel_performance(run):
-    values = specification(run, "channel")
+    values = channel_values(run)
     rows = []
-    for name, label, limit, digits in CHANNEL_ROWS:
+    for name, label, limit, digits, kind in CHANNEL_ROWS:
         row = [label, limit]
         for corner in CHANNEL_CORNERS:
-            if (name, corner) in values:
-                value, sample = values[(name, corner)]
-                text = f"{0.0 if round(value, digits) == 0 else value:.{digits}f}"
-                row.append(text + (f" (seed {sample})" if sample else ""))
-            else:
+            found = values.get((name, corner))
+            if not found:
                 row.append("")
+            elif kind == "range":
+                row.append(f"{min(found):.{digits}f} to {max(found):.{digits}f}")
+            else:
+                value = min(found) if kind == "min" else max(found)
+                row.append(f"{0.0 if round(value, digits) == 0 else value:.{digits}f}")
         if all(cell == "" for cell in row[2:]):
             raise TableError(f"channel row {name} has no figure in the run")
         rows.append(row)
@@ -253,17 +268,15 @@ def channel_power(run):
     for corner in CHANNEL_CORNERS:
         eye = channel_bench(run, "channel_eye", corner)
         power = channel_bench(run, "ldo_power", corner)
-        dc = channel_bench(run, "ldo_dc", corner)
         own = ""
         if corner in CORNERS:
             own = f"{need(bench(run, 'eye', corner), 'power_mw', 'eye ' + corner):.2f}"
         rows.append([corner, f"{need(eye, 'power_mw', 'channel_eye ' + corner):.2f}", own,
                      f"{need(power, 'quiescent_ua', 'ldo_power ' + corner):.1f}",
                      f"{need(power, 'powerdown_ua', 'ldo_power ' + corner):.3f}",
-                     f"{need(power, 'powerdown_vdd_mv', 'ldo_power ' + corner):.3f}",
-                     f"{need(dc, 'vdd_v', 'ldo_dc ' + corner):.4f}"])
+                     f"{need(power, 'powerdown_vdd_mv', 'ldo_power ' + corner):.3f}"])
     header = ["Corner", "channel from VDDH (mW)", "front end alone (mW)", "ldo quiescent (uA)",
-              "EN low, VDDH (uA)", "EN low, VDD (mV)", "VDD (V)"]
+              "EN low, VDDH (uA)", "EN low, VDD (mV)"]
     return table(header, rows)
 
 
@@ -290,7 +303,7 @@ def channel_enable(run):
 
 
 def channel_model(run):
-    found = channel_bench(run, "channel_model", "typical")
+    found = figures(run / "channel.sim.channel_model" / "spec" / "channel_model" / "typical" / "run.log")
     names = ("rejection_channel_max_db", "rejection_model_max_db", "rejection_error_db", "enable_cm_error_mv",
              "on_current_channel_ma", "on_current_model_ma", "off_current_channel_ua", "off_current_model_ua")
     return table(["Figure", "typical"], [[name, f"{need(found, name, 'channel_model'):.3f}"] for name in names])
@@ -357,8 +370,9 @@ def main():
         parts = [
             "Results\n=======\n",
             f"This file is generated by ``scripts/datasheet_tables.py`` from the run folders of\n"
-            f"``signoff run`` on every configuration in ``signoff/`` and of the ``input_range``\n"
-            f"testbench (``signoff sim signoff/frontend.toml input_range --samples 0``), all on\n"
+            f"``signoff run`` on every configuration in ``signoff/``, of the ``input_range``\n"
+            f"testbench (``signoff sim signoff/frontend.toml input_range --samples 0``) and of the\n"
+            f"``channel_model`` testbench, all on\n"
             f"commit {args.commit}. Extracted top means the cell frontend extracted as one\n"
             f"cell with its routes. Each drawn cell's configuration holds its row with the eight leaf\n"
             f"cells extracted and joined by the schematic's wiring, and frontend_top holds the function\n"
@@ -402,7 +416,9 @@ def main():
             "The ldo alone in the ``enable`` testbench, printed and not judged.\n",
             channel_enable(run),
             "Channel model against the extracted channel\n-------------------------------------------\n",
-            "From the ``channel_model`` testbench at typical. The rejection error is the largest\n"
+            "From the ``channel_model`` testbench at typical\n"
+            "(``signoff sim signoff/channel.toml channel_model --corner typical --samples 0``, same commit).\n"
+            "The rejection error is the largest\n"
             "difference at 1 MHz, 10 MHz, 100 MHz and 1 GHz, and the common-mode error the largest\n"
             "from 5 to 50 us after EN rises at 1 us.\n",
             channel_model(run),

@@ -77,3 +77,32 @@ def test_a_missing_corner_fails(tmp_path):
 def test_a_missing_run_folder_fails(tmp_path):
     with pytest.raises(datasheet_tables.TableError):
         datasheet_tables.input_range(tmp_path)
+
+
+def write_channel_values(root, skip_row=None):
+    folder = root / "channel" / "spec"
+    folder.mkdir(parents=True)
+    lines = ["row,where,value,unit,netlist"]
+    for name, *_ in datasheet_tables.CHANNEL_ROWS:
+        if name == skip_row:
+            continue
+        for corner in datasheet_tables.CHANNEL_CORNERS:
+            lines.append(f"{name},{corner},1.0,x,layout")
+            lines.append(f"{name},{corner} sample 3,2.0,x,layout")
+    (folder / "values.csv").write_text("\n".join(lines) + "\n")
+
+
+def test_channel_rows_show_the_worst_value_or_the_range(tmp_path):
+    write_channel_values(tmp_path)
+    text = datasheet_tables.channel_performance(tmp_path)
+    assert "1.0000 to 2.0000" in text
+    eye = next(line for line in text.splitlines() if line.startswith("eye,"))
+    assert eye.split()[-1] == "1.0"
+    quiescent = next(line for line in text.splitlines() if line.startswith("ldo quiescent"))
+    assert quiescent.split()[-1] == "2.0"
+
+
+def test_a_channel_row_missing_from_the_run_fails(tmp_path):
+    write_channel_values(tmp_path, skip_row="enable_peak")
+    with pytest.raises(datasheet_tables.TableError):
+        datasheet_tables.channel_performance(tmp_path)

@@ -1,10 +1,10 @@
 import math
-import re
 import shutil
 import subprocess
 
 import numpy as np
 import pytest
+from ngspice_case import printed, simulate
 from scipy import signal
 
 from kimtia import eye, model_fit
@@ -26,20 +26,6 @@ def folder(tmp_path_factory):
     for deck in ("model_va_ac.sp", "model_va_step.sp"):
         shutil.copy(f"{CASES}/{deck}", folder)
     return folder
-
-
-def simulate(folder, deck):
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output
-    assert not any(line.lstrip().lower().startswith("error") for line in output.splitlines()), output
-    return output
-
-
-def printed(output, name):
-    match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", output, re.MULTILINE)
-    assert match, f"no {name} in the output"
-    return float(match.group(1))
 
 
 def equation():

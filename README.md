@@ -48,6 +48,63 @@ its top-level routes. The reference manual is `doc/datasheet.rst`.
 | IBIAS | input | 20 uA into the pin | bias current, into a diode-connected NMOS |
 | OUTP, OUTN | output | 100 fF to VSS each | differential output, OUTP minus OUTN rises with photocurrent |
 
+## Channel
+
+The channel is the front end behind a low-dropout regulator (LDO) of its
+own, drawn as one cell. The LDO makes the front end's VDD of 1.15 V from
+VDDH, keeps the rail's noise and the neighbouring channels off it, and powers
+the channel down. An NMOS-input error amplifier (`ldo_amp`) compares the
+filtered VREF with 12/23 of VDD and drives the gate of a 1,000 um PMOS pass
+device (`ldo_pass`), whose 2 pF compensation capacitor goes to VDDH, so the
+dominant pole sits at the pass gate. `ldo_decap` holds about 120 pF on VDD,
+and `ldo_divider` holds the divider, the VREF filter that is also the soft
+start, and its discharge. With EN low the pass gate is pulled to VDDH, the
+amplifier's tail opens, the VREF filter is emptied and VDD is pulled to VSS.
+The front end is unchanged and keeps its own rows on a direct supply.
+
+| Port | Direction | Condition | Function |
+|---|---|---|---|
+| VDDH | supply | 1.35 to 1.5 V | the only supply, at most the lv devices' 1.5 V |
+| VSS | ground | 0 V | substrate and ground |
+| VREF | input | 0.6 V | reference; VDD is 23/12 of it, and about 1 uA flows in while EN is low |
+| EN | input | VDDH logic level | high runs the channel, low powers it down |
+| IN | input | mean 0 to 200 uA into the pin | photodiode anode |
+| IBIAS | input | 20 uA into the pin | into the front end's bias diode, also while EN is low; the LDO mirrors its gate |
+| OUTP, OUTN | output | 100 fF to VSS each | differential output, at 0 V while EN is low |
+
+`signoff/channel.toml` judges the channel's own rows at its own corners,
+with VDDH standing for vdd: typical (tt, 27 C, 1.42 V), slow_cold and
+slow_hot (ss, 0 and 100 C, 1.35 V, wcs), fast_cold (ff, 0 C, 1.35 V, bcs,
+the dropout at the highest load) and fast_hot (ff, 100 C, 1.5 V, bcs, the
+leakage and the power). Every row is met (`signoff run` on commit
+c4e759d), on the channel extracted as one cell with its routes:
+
+| Row | Limit | Worst figure | Corner |
+|---|---|---|---|
+| VDD with the front end as the load, 0 to 200 uA | 1.115 to 1.185 V | 1.1471 to 1.1533 V | fast_hot, slow_hot |
+| the same over 30 mismatch samples | 1.115 to 1.185 V | 1.1479 to 1.1571 V | slow_cold |
+| LDO phase margin, 0 to 200 uA | at least 60 deg | 73.6 deg | slow_cold |
+| VDDH to VDD, 1 to 100 kHz | at most -30 dB | -33.9 dB | slow_hot |
+| VDDH to OUTP minus OUTN, 1 kHz to 10 GHz | at most -20 dB | -34.3 dB | fast_hot |
+| eye, 40 uA peak-to-peak | at least 25 mV | 56.5 mV | fast_hot |
+| function | 0 errors | 0 | every corner |
+| input noise over the front end's own at the same VDD | at most 1.1 | 1.002 | slow_hot |
+| VDD 20 us after EN rises, from its final value | at most 1 % | 0.50 % | slow_cold |
+| VDD peak after EN rises | at most 1.32 V | 1.153 V | slow_hot |
+| output offset from 100 us after EN rises | at most 15 mV | 3.63 mV | fast_hot |
+| LDO quiescent current | at most 100 uA | 49.2 uA | fast_hot |
+| VDDH current with EN low | at most 5 uA | 0.76 uA | fast_hot |
+| VDD with EN low | at most 50 mV | 0.23 mV | fast_hot |
+
+The planted fault `ldo_inputs_swapped` (the gates of the amplifier's input
+pair exchanged in the schematic and the drawn cell) fails vdd_regulated. The
+channel is simulated from Magic's extraction with its parallel fingers joined
+into one instance each (`make extracted`, `scripts/join_fingers.py`), which
+signoff/channel.toml names as the channel's own extraction; it gives the same
+figures as one instance a finger (the eye of 64.883 mV at typical in both) in
+a quarter of the time. The channel's datasheet chapter, its tables and plots
+are in `doc/datasheet.rst` and `doc/results.rst`.
+
 ## Results
 
 Every row of the specification is met at every corner on the drawn front
@@ -131,18 +188,26 @@ schematic's wiring. `signoff/supply_filter.toml` holds the project's own
 supply_rejection row in the same way, because the specification has no row
 for that cell. `signoff/frontend_top.toml` does the same for the whole
 front end, holds the function row on its extraction and hands the LEF to the
-lef check. The pictures are
+lef check. The four LDO cells and the
+channel, which places the LDO in a row above the front end, are drawn the same
+way (`layout/ldo_*.py`, `layout/channel.py`), and `signoff/channel.toml` runs
+DRC, LVS and the extraction of every cell it lists, the channel included, and
+hands the channel's LEF to the lef check. The pictures are
 `doc/layout_CELL.png`.
 
 ## Views
 
-The front end is handed to the design around it in three views.
+The front end and the channel are each handed to the design around them in
+three views.
 
 | View | File | Made by | Contents |
 |---|---|---|---|
 | LEF abstract | `build/lef/frontend.lef` | `make views`, not committed | macro frontend of class BLOCK with its size, a pin on each port's pin shape and an obstruction over the rest of the metal, Metal1 to TopMetal2 |
 | Verilog stub | `views/frontend.v` | hand-written | module frontend with the ports of `.subckt frontend` in the same order, their directions and no behaviour |
 | Verilog-A model | `model/frontend.va` | compiled by `make model` | module kimtia_frontend, the behaviour between IN, OUTP, OUTN and VSS |
+| LEF abstract | `build/lef/channel.lef` | `make views`, not committed | macro channel, built the same way |
+| Verilog stub | `views/channel.v` | hand-written | module channel with the ports of `.subckt channel` |
+| Verilog-A model | `model/channel.va` | compiled by `make model` | module kimtia_channel: the front end's model behind the LDO's supply path, the soft start, and outputs at 0 V with no supply current while EN is low |
 
 `layout/lef.py` reads the port labels on the pin and text purposes of each
 metal in the top cell and the pin shapes under them, and takes the directions
@@ -153,7 +218,11 @@ to 0,0 and FOREIGN carries the opposite offset, which is how KLayout's LEF/DEF
 reader lines the GDS up with the abstract. `signoff/frontend_top.toml` hands
 the LEF to the lef check of `signoff`, which compares its size, pins and
 obstructions with the GDS. `tests/test_views.py` reads the stub with Yosys and
-compares its ports with the subcircuit in `circuits/frontend.sp`.
+compares its ports with the subcircuit in `circuits/frontend.sp`, and the
+same for the channel. `signoff/channel.toml` hands the channel's LEF to the
+lef check. `tests/test_channel_model.py` checks the channel's model against
+its equations, and the `channel_model` testbench compares it with the
+extracted channel at typical (supply gain within 5.7 dB at 1 MHz to 1 GHz).
 
 ## Set-up
 
@@ -178,19 +247,23 @@ export PATH=$PWD/build/venv/bin:$PATH
 | `make sim` | every testbench at the typical corner through `signoff sim`, then the table of results (`CORNER=slow_cold` for another corner) |
 | `make test` | the model, the Python tests, the layouts and the LEF, then `signoff run` on each configuration in `signoff/` |
 | `make layout` | builds `build/gds/CELL.gds` from each script in `layout/`, the top cell `frontend` last |
-| `make views` | builds the LEF abstract `build/lef/frontend.lef` of the top cell from its GDS (not committed) |
+| `make views` | builds the LEF abstracts `build/lef/frontend.lef` and `build/lef/channel.lef` from their GDS (not committed) |
+| `make extracted` | extracts the channel with Magic (`signoff extract extraction/channel.toml channel`) and joins its parallel fingers into `build/extracted/channel_joined.spice` |
 | `make layout-png` | regenerates the layout pictures `doc/layout_CELL.png` |
-| `make model` | compiles `model/frontend.va` into `build/model/frontend.osdi` with OpenVAF |
+| `make model` | compiles `model/frontend.va` and `model/channel.va` into `build/model/` with OpenVAF |
 | `make wander` | 2^18 bits of PRBS31 through the model at every corner, written to `doc/wander.rst` |
 | `make crossed` | the block testbenches at the 25 corners of `corners/crossed.toml`, the offset with 30 mismatch seeds, written to `doc/crossed.rst` (outside CI, about 35 minutes on 8 cores) |
-| `make plots` | the datasheet's curves `doc/plot_*.png`, from the run folders of `signoff run signoff/frontend.toml` and of `make supply-before` |
+| `make plots` | the datasheet's curves `doc/plot_*.png`, from the run folders of `signoff run signoff/frontend.toml`, `signoff run signoff/channel.toml` and `make supply-before` |
 | `make supply-before` | the `psrr` testbench at every corner on commit 4f9b032, before the local supplies, in `build/before` (for the supply plot) |
 | `make pattern` | regenerates the PRBS7 source `benches/prbs7_data.inc` |
 
 `python3 scripts/datasheet_tables.py --commit HASH` writes `doc/results.rst`
-from the run folders of `signoff run` on every configuration and of the
+from the run folders of `signoff run` on every configuration, of the
 `input_range` testbench at every corner
-(`signoff sim signoff/frontend.toml input_range --samples 0`).
+(`signoff sim signoff/frontend.toml input_range --samples 0`) and of the
+`channel_model` testbench
+(`signoff sim signoff/channel.toml channel_model --corner typical --samples 0`).
+A channel testbench runs alone with `signoff sim signoff/channel.toml BENCH`.
 
 `make test` is the test command that CI runs. The last line of `signoff run`
 is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
@@ -219,6 +292,21 @@ capacitance, and each output carries the sampler's 100 fF.
 | `psrr` | AC on VDD at a 100 uA mean, 1 kHz to 10 GHz (row supply_rejection, the project's own) | supply_gain_1mhz_db, supply_gain_100mhz_db, supply_gain_1ghz_db, supply_gain_max_db, local_drop_mv, replica_drop_mv (VDD less each local supply at the operating point) |
 | `input_range` | the `function` pattern at full extinction, 400 uA peak-to-peak on a 200 uA mean and 200 uA on a 100 uA mean, copied from the 40 uA source by a current-controlled source of gain 10 or 5 (no row) | swing_400u_errors, swing_400u_eye_mv, swing_200u_errors, swing_200u_eye_mv, eye_min_mv, errors (both runs together) |
 
+The channel's testbenches in `signoff/channel.toml` feed VDDH from {vdd},
+VREF at 0.6 V, and IBIAS and the photodiode's cathode from sources of their
+own, so the VDDH current is the channel's alone.
+
+| Testbench | What it runs | Figures |
+|---|---|---|
+| `ldo_dc` | operating points at 0, 100 and 200 uA (row vdd_regulated, also with 30 mismatch samples) | vdd_v |
+| `ldo_loop` | return ratio through a probe between the divider and the amplifier at 0, 100 and 200 uA, on `channel_open`, a wrapper of the extracted cells without the channel's routes | pm_deg |
+| `ldo_psrr` | AC on VDDH at a 100 uA mean, 1 kHz to 10 GHz | ldo_gain_max_db (1 to 100 kHz), ldo_gain_10mhz_db, channel_gain_max_db |
+| `channel_eye`, `channel_function` | the `eye` and `function` testbenches through the channel | eye_mv, errors, power_mw (from VDDH) |
+| `channel_noise` | .noise at 200 uA through the channel and through the same front end on a noiseless supply at the channel's VDD | in_rms_ua, frontend_in_rms_ua, noise_ratio |
+| `enable` | EN rising at 1 us from VDD at 0 and the pass gate at VDDH, at 0 and 200 uA, with the LDO alone and no load beside it | vdd_error_pct, vdd_peak_v, offset_mv, noload_error_pct, noload_peak_v |
+| `ldo_power` | EN low on the channel, EN high on the LDO alone with no load, after 200 us | powerdown_ua, powerdown_vdd_mv, quiescent_ua |
+| `channel_model` | the compiled `model/channel.va` beside the channel: AC on VDDH and EN rising (no row) | rejection_error_db, enable_cm_error_mv, currents with EN low and high |
+
 The eye measurement (`kimtia/eye.py`) folds the differential output at one
 unit interval, picks the sampling phase with the widest opening and counts
 decisions at 0 V that differ from the sent bits. The PRBS7 pattern comes from
@@ -238,7 +326,7 @@ another offset.
 
 - `doc/datasheet.rst`: the reference manual, with `doc/results.rst` (tables of the last recorded run) and the plots `doc/plot_*.png`.
 - `doc/wander.rst`: the baseline-wander record of the model.
-- `doc/design_review.rst`: the findings of the design review and what covers each, and the planted faults.
+- `doc/design_review.rst`: the findings of the design review (B2 to B5 for the channel) and what covers each, and the planted faults.
 - `doc/failures.rst`: design failures met while sizing, with cause and fix.
 - `doc/sink_range.rst`: sink gate voltage against the OTA output range at the four locked corners.
 - `doc/crossed.rst`: the block testbenches at the crossed corners, with the sink margins there, written by `scripts/crossed_table.py` through `make crossed`.
