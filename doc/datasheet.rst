@@ -367,9 +367,12 @@ The dominant pole of the loop is at the pass gate, with its capacitor to
 VDDH, so the pass device's source-gate voltage holds against VDDH and it
 shows its ro, not 1/gm, to the supply. The compensation is sized with the
 front end as the lightest load (2.0 mA at slow_cold), which puts the
-crossover at 2 to 3 MHz, under the output pole of the decoupling against the
-front end's supply impedance. The amplifier draws 8 uA and the divider
-19 uA.
+crossover at 2.2 to 3.3 MHz, under the output pole of the decoupling against
+the front end's supply impedance, with at least 73.6 deg of phase margin.
+The amplifier draws 8 uA and the divider 19 uA. At fast_hot the
+decoupling's gate oxide leaks about 20 uA more (an operating point of
+ldo_decap alone at 1.176 V), so the LDO's own current runs from 26 to 49 uA
+over the corners.
 
 With EN low the pass gate is pulled to VDDH, the amplifier's tail opens, the
 VREF filter's capacitor is discharged and VDD is pulled to VSS, which only

@@ -155,6 +155,7 @@ def channel_enable():
     supply_axes.axhline(1.32, color="black", linewidth=0.6, linestyle="--")
     offset_axes.axhline(15, color="black", linewidth=0.6, linestyle="--")
     offset_axes.set_yscale("symlog", linthresh=10)
+    offset_axes.set_ylim(0, 1000)
     supply_axes.set_ylabel("VDD (V)")
     supply_axes.set_title("enable at 1 us, 0 uA (solid) and 200 uA (dotted)")
     offset_axes.set_ylabel("|OUTP - OUTN| (mV)")

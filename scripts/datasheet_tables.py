@@ -306,7 +306,7 @@ def channel_model(run):
     found = figures(run / "channel.sim.channel_model" / "spec" / "channel_model" / "typical" / "run.log")
     names = ("rejection_channel_max_db", "rejection_model_max_db", "rejection_error_db", "enable_cm_error_mv",
              "on_current_channel_ma", "on_current_model_ma", "off_current_channel_ua", "off_current_model_ua")
-    return table(["Figure", "typical"], [[name, f"{need(found, name, 'channel_model'):.3f}"] for name in names])
+    return table(["Figure", "typical"], [[name, f"{need(found, name, 'channel_model') or 0.0:.3f}"] for name in names])
 
 
 def channel_cells(run):
@@ -406,8 +406,9 @@ def main():
             channel_performance(run),
             "Channel power\n-------------\n",
             "Power from VDDH during the eye run of the channel, beside the front end's own from its\n"
-            "direct supply at the corner of the same name (``eye`` testbench of ``signoff/frontend.toml``),\n"
-            "and the ``ldo_power`` and ``ldo_dc`` figures.\n",
+            "direct supply at the corner of the same name, where VDD is 1.20 V at typical, 1.08 V at\n"
+            "slow_cold and slow_hot and 1.32 V at fast_cold (``eye`` testbench of ``signoff/frontend.toml``),\n"
+            "and the figures of the ``ldo_power`` testbench.\n",
             channel_power(run),
             "Channel rejection by corner\n---------------------------\n",
             "From the ``ldo_psrr`` testbench at a 100 uA mean and the ``ldo_loop`` testbench.\n",

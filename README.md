@@ -109,7 +109,8 @@ are in `doc/datasheet.rst` and `doc/results.rst`.
 
 Every row of the specification is met at every corner on the drawn front
 end, extracted as one cell with its top-level routes, and every configuration
-in `signoff/` ends in SIGNOFF PASS (`signoff run` on commit 47d5b34). Besides
+in `signoff/` ends in SIGNOFF PASS (`signoff run` on commit c4e759d, which
+gave the front end the same figures as commit 47d5b34 before the channel). Besides
 the four locked corners, `signoff/frontend.toml` runs the crossing
 ss_0c_1v08_bcs (slow transistors at 1.08 V and 0 C with fast poly and MIM),
 where the transimpedance is lowest. The worst corner of each row:
@@ -167,7 +168,8 @@ inputs exchanged at the top level) fails the offset row, both in
 `signoff/frontend.toml`, and `rf_length` (the resistor drawn at its old
 length) fails LVS in `signoff/tia.toml`. `split_cap_to_vss` (the upper
 low-pass capacitor entered and drawn with its bottom plate on VSS) fails the
-supply_rejection row in `signoff/frontend.toml`.
+supply_rejection row in `signoff/frontend.toml`. `ldo_inputs_swapped` fails the
+vdd_regulated row in `signoff/channel.toml`, with VDD at 1.31 to 1.44 V.
 
 `signoff/pending` holds two rows. In one, `signoff` cannot say in a run's
 notes that frontend is extracted; the `model` testbench stands in and fails
