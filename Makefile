@@ -27,12 +27,28 @@ test: model pytest layout views extracted signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations without planted faults run four at a time, each into its own
+# log. Those with faults run after them, one at a time, because a fault check copies
+# the project with its build folder, which must not change under it. The logs are
+# printed in order, and the target fails if any run does.
+SIGNOFF_JOBS ?= 4
+FAULTED := $(shell grep -l '^\[\[fault\]\]' $(CONFIGS))
+PLAIN := $(filter-out $(FAULTED),$(CONFIGS))
+
 signoff:
 	@echo "open items (signoff/pending):"; cat signoff/pending
-	@for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
+	@rm -rf build/signoff-logs && mkdir -p build/signoff-logs
+	@printf '%s\n' $(PLAIN) | xargs -P $(SIGNOFF_JOBS) -I CONFIG sh -c \
+	  'name=$$(basename CONFIG .toml); signoff run CONFIG > build/signoff-logs/$$name.log 2>&1; echo $$? > build/signoff-logs/$$name.status'
+	@for config in $(FAULTED); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/signoff-logs/$$name.log 2>&1; echo $$? > build/signoff-logs/$$name.status; \
 	done
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config"; cat build/signoff-logs/$$name.log; \
+	  [ "$$(cat build/signoff-logs/$$name.status 2>/dev/null)" = 0 ] || { echo "signoff run $$config failed"; status=1; }; \
+	done; exit $$status
 
 # drawn cells, one KLayout script a cell
 PDK_ROOT ?= /opt/pdk
@@ -60,13 +76,13 @@ build/lef/%.lef: build/gds/%.gds layout/lef.py views/%.v
 	@mkdir -p build/lef
 	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -r layout/lef.py -rd gds=$< -rd cell=$* -rd verilog=views/$*.v -rd lef=$@; status=$$?; rm -rf $$scratch; exit $$status
 
-# the channel's extraction by Magic with its parallel fingers joined, which
-# signoff/channel.toml simulates in place of one instance a finger
-extracted: build/extracted/channel_joined.spice
+# the front end's and the channel's extractions by Magic with their parallel fingers
+# joined, which the configurations simulate in place of one instance a finger
+extracted: build/extracted/frontend_joined.spice build/extracted/channel_joined.spice
 
-build/extracted/channel_joined.spice: build/gds/channel.gds scripts/join_fingers.py
-	signoff extract extraction/channel.toml channel
-	$(PYTHON) scripts/join_fingers.py build/extracted/channel.spice $@
+build/extracted/%_joined.spice: build/gds/%.gds extraction/%.toml scripts/join_fingers.py
+	signoff extract extraction/$*.toml $*
+	$(PYTHON) scripts/join_fingers.py build/extracted/$*.spice $@
 
 # regenerates the committed layout pictures
 layout-png: layout

@@ -17,6 +17,8 @@ csamplep OUTP 0 100f
 csamplen OUTN 0 100f
 
 .control
+* KLU takes about two thirds of the default solver's time on this run
+option klu
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
