@@ -11,7 +11,8 @@ cancellation loop steers a current sink at the TIA input, so the mean
 photocurrent never reaches the output as offset.
 
 Every figure below comes from ``signoff`` runs of the drawn front end, in
-which the top cell is extracted with capacitance only, its routes included,
+which the top cell is extracted with capacitance only, its routes included
+(with its parallel fingers joined, which gives the same figures),
 or from the model where it says so. The tables are in `Results`_, which names
 the commit of the runs. The plots are drawn by ``make plots`` from the run
 folders of the same runs.
@@ -221,10 +222,10 @@ the ISI from the eye (ISI = 1 - eye / (40 uA x Zt0)) and the residual output
 offset Vos, and solves 0.5 [Q((s - Vos)/sigma) + Q((s + Vos)/sigma)] = 1e-12
 with s = OMA x Zt0 x (1 - ISI)/2. OMA is optical power at 1 A/W. The stretch
 row uses each corner's own residual offset. At the largest offset of the 30
-mismatch samples (7.69 mV), the sensitivity misses -18 dBm at slow_cold,
-slow_hot and ss_0c_1v08_bcs (see `Sensitivity by corner`_), most at
-ss_0c_1v08_bcs, where the transimpedance is lowest, so the offset takes the
-largest share of the signal.
+mismatch samples (6.38 mV), the sensitivity misses -18 dBm at
+ss_0c_1v08_bcs only (see `Sensitivity by corner`_), where the
+transimpedance is lowest, so the offset takes the largest share of the
+signal.
 
 Offset cancellation loop
 ------------------------

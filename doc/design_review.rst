@@ -244,7 +244,7 @@ LDO with power-down was read by itself (B2 to B5).
      - The rows ldo_phase_margin (crossover 2.2 to 3.3 MHz, margin
        at least 73.6 deg), ldo_rejection and channel_rejection of
        ``signoff/channel.toml`` at every corner (``signoff run`` on commit
-       c4e759d).
+       80ffd83).
    * - B3
      - With VREF settled and its filter charged, EN rising shows the
        amplifier 0.6 V of error, so it slews the pass gate down and the
@@ -257,7 +257,7 @@ LDO with power-down was read by itself (B2 to B5).
      - The rows enable_settling, enable_peak and enable_offset of
        ``signoff/channel.toml`` at 0 and 200 uA from VDD at 0 and the pass
        gate at VDDH, at every corner, with the LDO alone with no load
-       printed in the same run (``enable`` testbench, commit c4e759d).
+       printed in the same run (``enable`` testbench, commit 80ffd83).
    * - B4
      - The amplifier's tail comes from IBIAS, which keeps flowing, so with
        EN low the loop stays alive and works against the pull-down. A pass
@@ -272,7 +272,7 @@ LDO with power-down was read by itself (B2 to B5).
        datasheet states that IBIAS keeps flowing into its diode.
      - The rows powerdown and powerdown_vdd of ``signoff/channel.toml``,
        judged at fast_hot and printed at every corner (``ldo_power``
-       testbench, commit c4e759d).
+       testbench, commit 80ffd83).
    * - B5
      - The front end's model has no VDDH, VREF or EN, no power-down and no
        supply path, so an integrator's run with EN low would still show an
@@ -283,7 +283,7 @@ LDO with power-down was read by itself (B2 to B5).
        rejection as the LDO's ripple on VDD times the front end's high-pass.
      - ``tests/test_channel_model.py`` against the model's equations, and
        the ``channel_model`` testbench of ``signoff/channel.toml`` against
-       the extracted channel at typical (commit c4e759d).
+       the extracted channel at typical (commit 80ffd83).
 
 Planted faults
 --------------
@@ -325,14 +325,17 @@ project, with first lines that say it is a deliberate test bug.
        and drawn with that plate joined to the lower one's, so the whole
        low-pass capacitor returns to VSS as before the local supplies.
      - The supply_rejection row in the faults check of ``signoff run
-       signoff/frontend.toml`` (commit 47d5b34), with -1.0 to +2.1 dB over
-       the five corners against -6 dB.
+       signoff/frontend.toml`` (commit 80ffd83), with -4.0 to -1.3 dB over
+       the five corners against -6 dB. The top-level strap of the local
+       supply is drawn shorter in the fault, so that it meets the low-pass
+       cell's VLOCAL stub and not the joined plate, and the fault's layout
+       matches its schematic (``doc/failures.rst``).
    * - ``ldo_inputs_swapped`` in ``signoff/channel.toml``
      - The gates of the LDO amplifier's input pair are exchanged, in the
        schematic and in the drawn cell alike, so LVS still matches and the
        LDO's loop has positive feedback.
      - The vdd_regulated row in the faults check of ``signoff run
-       signoff/channel.toml`` (commit c4e759d), with VDD at 1.31 to 1.44 V over
+       signoff/channel.toml`` (commit 80ffd83), with VDD at 1.31 to 1.44 V over
        the five corners against 1.115 to 1.185 V.
 
 A slip that only the extracted bandwidth would see was tried first and

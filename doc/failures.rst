@@ -298,3 +298,28 @@ Shorts and via enclosures in the drawn LDO cells
    the vias now stay 0.1 um inside. In ``ldo_divider`` the capacitor's
    bottom-plate via stack put Via1 cuts over the VSS rail's own, on another
    grid, and the stack now starts at Metal2.
+
+Channel transients past the simulator's 30-minute limit
+   The first ``signoff run signoff/channel.toml`` took 43 minutes, and the
+   ``channel_function`` runs at slow_cold and one more corner stopped at the
+   30-minute limit. Magic writes each finger of a MOS device as an instance
+   of its own, 534 in the channel, and ngspice's time grows with the number
+   of PSP instances rather than with their width: one eye run took 788 s.
+   ``scripts/join_fingers.py`` now joins equal parallel fingers into one
+   instance with m set, 56 for the channel and 35 for the front end, which
+   the configurations name as their own extraction (``make extracted``).
+   The same eye run then takes 202 s, and 70 s with KLU, with the same eye of
+   64.883 mV, offset and power to six digits.
+
+Planted low-pass fault drawn with a short
+   The first drawing of the planted fault ``split_cap_to_vss`` joined the
+   upper low-pass capacitor's bottom plate to the lower one's, and that
+   plate's edge touched the front end's Metal5 strap of the local supply, so
+   the drawn fault also shorted vlocal to VSS and no longer matched its own
+   schematic. The models configuration runs no LVS, so this showed only once
+   the fault's build extracted the front end with ``signoff extract`` for the
+   joined netlist, which refused the layout. The patch now also shortens that
+   strap so that it meets the low-pass cell's VLOCAL stub only. The fault then
+   matches its schematic and still fails supply_rejection, with -4.0 to
+   -1.3 dB over the five corners (``psrr`` testbench on a patched copy of
+   commit 0eb0b32).

@@ -77,7 +77,7 @@ with VDDH standing for vdd: typical (tt, 27 C, 1.42 V), slow_cold and
 slow_hot (ss, 0 and 100 C, 1.35 V, wcs), fast_cold (ff, 0 C, 1.35 V, bcs,
 the dropout at the highest load) and fast_hot (ff, 100 C, 1.5 V, bcs, the
 leakage and the power). Every row is met (`signoff run` on commit
-c4e759d), on the channel extracted as one cell with its routes:
+80ffd83), on the channel extracted as one cell with its routes:
 
 | Row | Limit | Worst figure | Corner |
 |---|---|---|---|
@@ -97,20 +97,25 @@ c4e759d), on the channel extracted as one cell with its routes:
 | VDD with EN low | at most 50 mV | 0.23 mV | fast_hot |
 
 The planted fault `ldo_inputs_swapped` (the gates of the amplifier's input
-pair exchanged in the schematic and the drawn cell) fails vdd_regulated. The
-channel is simulated from Magic's extraction with its parallel fingers joined
-into one instance each (`make extracted`, `scripts/join_fingers.py`), which
-signoff/channel.toml names as the channel's own extraction; it gives the same
-figures as one instance a finger (the eye of 64.883 mV at typical in both) in
-a quarter of the time. The channel's datasheet chapter, its tables and plots
+pair exchanged in the schematic and the drawn cell) fails vdd_regulated.
+
+The channel and the front end are simulated from Magic's extraction with
+their parallel fingers joined into one instance each (`make extracted`,
+`scripts/join_fingers.py`), which `signoff/channel.toml`,
+`signoff/frontend.toml` and `signoff/frontend_top.toml` name as their own
+extraction. The joined netlist gives the same figures as one instance a
+finger (the channel's eye of 64.883 mV and the front end's eye of 68.237 mV
+and power of 4.848 mW at typical on both) in about a quarter of the time,
+because ngspice's time grows with the number of transistor instances. The channel's datasheet chapter, its tables and plots
 are in `doc/datasheet.rst` and `doc/results.rst`.
 
 ## Results
 
 Every row of the specification is met at every corner on the drawn front
 end, extracted as one cell with its top-level routes, and every configuration
-in `signoff/` ends in SIGNOFF PASS (`signoff run` on commit c4e759d, which
-gave the front end the same figures as commit 47d5b34 before the channel). Besides
+in `signoff/` ends in SIGNOFF PASS (`signoff run` on commit 80ffd83, which
+gave the front end the same figures as commit 47d5b34 before the channel,
+but for the mismatch samples below). Besides
 the four locked corners, `signoff/frontend.toml` runs the crossing
 ss_0c_1v08_bcs (slow transistors at 1.08 V and 0 C with fast poly and MIM),
 where the transimpedance is lowest. The worst corner of each row:
@@ -122,7 +127,7 @@ where the transimpedance is lowest. The worst corner of each row:
 | input noise at 200 uA | at most 1.2 uA | 0.425 uA | slow_hot | extracted top |
 | eye, 40 uA peak-to-peak | at least 25 mV | 40.7 mV | ss_0c_1v08_bcs | extracted top |
 | offset, 0 to 200 uA | at most 15 mV | 2.39 mV | slow_hot | extracted top |
-| offset, 30 mismatch samples | at most 15 mV | 7.69 mV | slow_cold | extracted top |
+| offset, 30 mismatch samples | at most 15 mV | 6.38 mV | slow_cold | extracted top |
 | loop phase margin | at least 60 deg | 76.0 deg | slow_cold | extracted top |
 | power | at most 9 mW at typical | 4.85 mW | typical | extracted top |
 | function | 0 errors | 0 | every corner | extracted top |
@@ -144,11 +149,13 @@ transimpedance at ss_0c_1v08_bcs from 60.39 dBOhm (commit 77f8fc9) to
 
 Power is 1.56 mW at slow_cold and 9.66 mW at fast_cold, because the inverter
 and the S2D are biased by VM alone, and only typical is limited. The largest
-offset of the 30 mismatch samples is 7.69 mV (seed 12), against 5.99 mV on
-commit 77f8fc9 and the 9 mV of the offset budget. The cause of the rise was
-not looked into. At that offset the error budget gives -17.86 dBm at slow_cold,
--17.77 dBm at slow_hot and -16.75 dBm at ss_0c_1v08_bcs, short of the
-stretch -18 dBm, which the row judges at each corner's own offset. Every
+offset of the 30 mismatch samples is 6.38 mV (seed 25), against the 9 mV of
+the offset budget. It was 7.69 mV (seed 12) on commit 47d5b34 with one
+transistor instance a finger. Joined fingers draw their mismatch once for the
+joined instance, with the same spread as the fingers' own draws together but
+other numbers, so the 30 samples are another set of the same distribution.
+At that offset the error budget gives -17.32 dBm at ss_0c_1v08_bcs, short of
+the stretch -18 dBm, which the row judges at each corner's own offset. Every
 corner's figures, the noise contributors, the supply rejection, the output
 common-mode level, the input range, the model's parameters and the drawn
 cells are in `doc/results.rst`, written by `scripts/datasheet_tables.py`
@@ -247,10 +254,10 @@ export PATH=$PWD/build/venv/bin:$PATH
 | Command | What it does |
 |---|---|
 | `make sim` | every testbench at the typical corner through `signoff sim`, then the table of results (`CORNER=slow_cold` for another corner) |
-| `make test` | the model, the Python tests, the layouts and the LEF, then `signoff run` on each configuration in `signoff/` |
+| `make test` | the models, the Python tests, the layouts, the LEFs and the joined extractions, then `signoff run` on each configuration in `signoff/`: four at a time for those without planted faults, then those with faults one at a time, each into `build/signoff-logs/` and printed in order |
 | `make layout` | builds `build/gds/CELL.gds` from each script in `layout/`, the top cell `frontend` last |
 | `make views` | builds the LEF abstracts `build/lef/frontend.lef` and `build/lef/channel.lef` from their GDS (not committed) |
-| `make extracted` | extracts the channel with Magic (`signoff extract extraction/channel.toml channel`) and joins its parallel fingers into `build/extracted/channel_joined.spice` |
+| `make extracted` | extracts the front end and the channel with Magic (`signoff extract extraction/CELL.toml CELL`) and joins their parallel fingers into `build/extracted/CELL_joined.spice` |
 | `make layout-png` | regenerates the layout pictures `doc/layout_CELL.png` |
 | `make model` | compiles `model/frontend.va` and `model/channel.va` into `build/model/` with OpenVAF |
 | `make wander` | 2^18 bits of PRBS31 through the model at every corner, written to `doc/wander.rst` |
