@@ -41,18 +41,31 @@ ac dec 10 1k 10G
 let channel_db = 20 * log10(mag(v(outp) - v(outn)))
 let model_db = 20 * log10(mag(v(outpmodel) - v(outnmodel)))
 wrdata channel_model_ac.dat channel_db model_db
+* a failed meas keeps its old value, so each starts from 1e30 and is checked
 let worst = 0
 foreach frequency 1e6 10e6 100e6 1e9
+  let channel_at = 1e30
+  let model_at = 1e30
   meas ac channel_at find channel_db at=$frequency
   meas ac model_at find model_db at=$frequency
+  if channel_at > 1e29 or model_at > 1e29
+    echo "channel_model: no gain at $frequency Hz"
+    quit 1
+  end
   let error = abs(model_at - channel_at)
   echo "at $frequency Hz: channel $&channel_at dB, model $&model_at dB"
   if error > worst
     let worst = error
   end
 end
+let channel_max = 1e30
+let model_max = 1e30
 meas ac channel_max max channel_db
 meas ac model_max max model_db
+if channel_max > 1e29 or model_max > 1e29
+  echo "channel_model: no highest gain"
+  quit 1
+end
 echo "rejection_channel_max_db = $&channel_max"
 echo "rejection_model_max_db = $&model_max"
 echo "rejection_error_db = $&worst"
@@ -65,8 +78,14 @@ let model_cm = (v(outpmodel) + v(outnmodel)) / 2
 wrdata channel_model_enable.dat channel_cm model_cm
 let worst = 0
 foreach moment 5u 10u 20u 50u
+  let channel_at = 1e30
+  let model_at = 1e30
   meas tran channel_at find channel_cm at=$moment
   meas tran model_at find model_cm at=$moment
+  if channel_at > 1e29 or model_at > 1e29
+    echo "channel_model: no common mode at $moment"
+    quit 1
+  end
   let error = abs(model_at - channel_at) * 1000
   echo "at $moment: channel $&channel_at V, model $&model_at V"
   if error > worst
@@ -74,10 +93,18 @@ foreach moment 5u 10u 20u 50u
   end
 end
 echo "enable_cm_error_mv = $&worst"
+let channel_off = 1e30
+let model_off = 1e30
+let channel_on = 1e30
+let model_on = 1e30
 meas tran channel_off find i(vddh) at=0.5u
 meas tran model_off find i(vddhmodel) at=0.5u
 meas tran channel_on avg i(vddh) from=50u to=60u
 meas tran model_on avg i(vddhmodel) from=50u to=60u
+if channel_off > 1e29 or model_off > 1e29 or channel_on > 1e29 or model_on > 1e29
+  echo "channel_model: a supply current was not measured"
+  quit 1
+end
 let channel_off_ua = -channel_off * 1e6
 let model_off_ua = -model_off * 1e6
 let channel_on_ma = -channel_on * 1000

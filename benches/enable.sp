@@ -26,10 +26,11 @@ xalone VDDHALONE 0 VREF EN IBIAS VDDALONE ldo
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xch.vdd) v(outp) v(outn) v(vddalone) v(en)
+save v(xch.vdd) v(outp) v(outn) v(vddalone)
 
 * EN rises at 1 us: VDD within 1 % of its final value by 21 us, and the
 * output offset within 15 mV from 101 us on
+* A failed meas keeps its value from the run before, so each starts from -1 and is checked.
 foreach mean 0 200u
   alter iphoto dc = $mean
   tran 20n 121u 0 50n
@@ -37,10 +38,18 @@ foreach mean 0 200u
   let offset = abs(v(outp) - v(outn)) * 1000
   wrdata enable_$mean vdd offset v(vddalone)
 
+  let final = -1
+  let at20 = -1
+  let peak = -1
+  let worst_offset = -1
   meas tran final avg vdd from=111u to=121u
   meas tran at20 find vdd at=21u
   meas tran peak max vdd
   meas tran worst_offset max offset from=101u to=121u
+  if final <= 0 or at20 < 0 or peak < 0 or worst_offset < 0
+    echo "enable: a measurement failed at mean $mean"
+    quit 1
+  end
   let error = abs(at20 - final) / final * 100
   echo "vdd_error_pct = $&error"
   echo "vdd_peak_v = $&peak"
@@ -49,9 +58,16 @@ foreach mean 0 200u
 
   if $mean = 0
     let alone = v(vddalone)
+    let alone_final = -1
+    let alone_at20 = -1
+    let alone_peak = -1
     meas tran alone_final avg alone from=111u to=121u
     meas tran alone_at20 find alone at=21u
     meas tran alone_peak max alone
+    if alone_final <= 0 or alone_at20 < 0 or alone_peak < 0
+      echo "enable: a measurement of the ldo alone failed"
+      quit 1
+    end
     let alone_error = abs(alone_at20 - alone_final) / alone_final * 100
     echo "noload_error_pct = $&alone_error"
     echo "noload_peak_v = $&alone_peak"

@@ -84,8 +84,8 @@ def need(found, name, where):
     return found[name]
 
 
-def bench(run, name, corner, log="run.log"):
-    return figures(run / "frontend" / "spec" / name / corner / log)
+def bench(run, name, corner, log="run.log", config="frontend"):
+    return figures(run / config / "spec" / name / corner / log)
 
 
 def table(header, rows):
@@ -97,8 +97,8 @@ def table(header, rows):
     return "\n".join([rule, line(header), rule] + [line(row) for row in rows] + [rule, ""])
 
 
-def specification(run, name="frontend"):
-    path = run / name / "spec" / "values.csv"
+def specification(run):
+    path = run / "frontend" / "spec" / "values.csv"
     if not path.is_file():
         raise TableError(f"no {path}")
     values = {}
@@ -226,10 +226,6 @@ def model(run):
     return table(header, rows)
 
 
-def channel_bench(run, name, corner, log="run.log"):
-    return figures(run / "channel" / "spec" / name / corner / log)
-
-
 def channel_values(run):
     """Every value of each channel row at each corner, the mismatch samples under their corner."""
     path = run / "channel" / "spec" / "values.csv"
@@ -266,8 +262,8 @@ def channel_performance(run):
 def channel_power(run):
     rows = []
     for corner in CHANNEL_CORNERS:
-        eye = channel_bench(run, "channel_eye", corner)
-        power = channel_bench(run, "ldo_power", corner)
+        eye = bench(run, "channel_eye", corner, config="channel")
+        power = bench(run, "ldo_power", corner, config="channel")
         own = ""
         if corner in CORNERS:
             own = f"{need(bench(run, 'eye', corner), 'power_mw', 'eye ' + corner):.2f}"
@@ -283,8 +279,8 @@ def channel_power(run):
 def channel_supply(run):
     rows = []
     for corner in CHANNEL_CORNERS:
-        found = channel_bench(run, "ldo_psrr", corner)
-        loop = channel_bench(run, "ldo_loop", corner)
+        found = bench(run, "ldo_psrr", corner, config="channel")
+        loop = bench(run, "ldo_loop", corner, config="channel")
         rows.append([corner] + [f"{need(found, name, 'ldo_psrr ' + corner):.1f}" for name in (
             "ldo_gain_max_db", "ldo_gain_10mhz_db", "channel_gain_max_db")]
             + [f"{need(loop, 'pm_deg', 'ldo_loop ' + corner):.1f}"])
@@ -295,7 +291,7 @@ def channel_supply(run):
 def channel_enable(run):
     rows = []
     for corner in CHANNEL_CORNERS:
-        found = channel_bench(run, "enable", corner)
+        found = bench(run, "enable", corner, config="channel")
         rows.append([corner] + [f"{need(found, name, 'enable ' + corner):.{digits}f}" for name, digits in (
             ("noload_error_pct", 3), ("noload_peak_v", 3), ("noload_final_v", 4))])
     return table(["Corner", "no load: VDD 20 us after EN (% from final)", "no load: VDD peak (V)",
