@@ -372,14 +372,16 @@ crossover at 2.2 to 3.3 MHz, under the output pole of the decoupling against
 the front end's supply impedance, with at least 73.6 deg of phase margin.
 The amplifier draws 8 uA and the divider 19 uA. At fast_hot the
 decoupling's gate oxide leaks about 20 uA more (an operating point of
-ldo_decap alone at 1.176 V), so the LDO's own current runs from 26 to 49 uA
+the ldo_decap schematic alone at 1.176 V, fast_hot, run while sizing and not
+kept), so the LDO's own current runs from 26 to 49 uA
 over the corners.
 
 With EN low the pass gate is pulled to VDDH, the amplifier's tail opens, the
 VREF filter's capacitor is discharged and VDD is pulled to VSS, which only
 sinks the pass device's leakage. The channel then draws under 1 uA from
 VDDH. IBIAS keeps flowing into the front end's bias diode while EN is low,
-and VREF is loaded by about 1 uA through the filter's resistor into its
+and VREF is loaded by about 1 uA (0.6 V over the filter's 600 kOhm, by
+hand) through the filter's resistor into its
 discharge switch. At EN rising the filter recharges with a time constant
 near 2.5 us and VDD rises with it, so VDD never overshoots.
 

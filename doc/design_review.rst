@@ -235,7 +235,8 @@ LDO with power-down was read by itself (B2 to B5).
      - fatal
      - The compensation is a 2 pF cap_cmim from the pass gate to VDDH,
        beside the pass device's own 2 pF of gate, sized with the front end
-       itself as the load (2.0 mA at slow_cold, an incremental 114 Ohm). The
+       itself as the load (2.0 mA at slow_cold, an incremental 114 Ohm, from
+       schematic operating points of the front end at 1.15 V while sizing). The
        LDO's rejection is a mask, at most -30 dB from 1 to 100 kHz, with the
        ro of the pass device against the decoupling and the front end above
        the crossover. The channel's -20 dB is the product of that mask and

@@ -323,3 +323,11 @@ Planted low-pass fault drawn with a short
    matches its schematic and still fails supply_rejection, with -4.0 to
    -1.3 dB over the five corners (``psrr`` testbench on a patched copy of
    commit 0eb0b32).
+
+Channel VDD strip planned over the bias capacitor
+   The channel's first floorplan ran VDD down the front end's left edge on
+   TopMetal1, over its VDD lane. The bias cell's capacitor covers that edge
+   with Metal5 and TopMetal1 from y 68 to 104 um, so the strip could not
+   pass. It now runs at x 77.5 to 82.5 um from the decoupling's top plate
+   straight down to the front end's own TopMetal1 strap at y 14 to 18 um,
+   1.9 um clear of the pass device's gate plate.
