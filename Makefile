@@ -66,8 +66,9 @@ build/gds/%.gds: layout/%.py
 # the top levels place the drawn cells from their own GDS
 FRONTEND_CELLS := tia tia_replica supply_filter lowpass dcoc_ota dcoc_sink bias s2d
 LDO_CELLS := ldo_amp ldo_pass ldo_decap ldo_divider
+STAGE_CELLS := gmzt_gm gmzt_zt gmzt_loop
 build/gds/frontend.gds: $(addprefix build/gds/,$(addsuffix .gds,$(FRONTEND_CELLS)))
-build/gds/channel.gds: $(addprefix build/gds/,$(addsuffix .gds,frontend $(LDO_CELLS)))
+build/gds/channel.gds: $(addprefix build/gds/,$(addsuffix .gds,frontend $(LDO_CELLS) $(STAGE_CELLS)))
 
 # the integrator's abstracts of the top cells, never committed
 views: build/lef/frontend.lef build/lef/channel.lef
@@ -115,9 +116,11 @@ supply-before:
 	cd build/before && corners=$$($(PYTHON) -c "from kimtia import config; print(','.join(config.corner_names('signoff/frontend.toml')))") && \
 	  signoff sim signoff/frontend.toml psrr --corner $$corners --samples 0
 
-# long prbs31 record through the model at every corner, written to doc/wander.rst
+# long prbs31 records through the models at every corner, written to doc/wander.rst
+# and doc/wander_channel.rst
 wander: model
 	$(PYTHON) -m kimtia.wander
+	$(PYTHON) -m kimtia.wander --design channel
 
 # the block testbenches at the crossed corners of corners/crossed.toml, outside CI,
 # with 30 mismatch seeds for the offset; doc/crossed.rst names the commit it ran on.

@@ -50,6 +50,9 @@ set zquiet = "$&zquiet"
 noise v(outp, outn) iphoto dec 20 1k 2G
 let channel_ua = onoise_total / $zchannel * 1e6
 set channel_ua = "$&channel_ua"
+let channel_uv = onoise_total * 1e6
+echo "onoise_total_uv = $&channel_uv"
+echo "zt_ohm = $zchannel"
 
 noise v(outpquiet, outnquiet) iphotoquiet dec 20 1k 2G
 let quiet_ua = onoise_total / $zquiet * 1e6

@@ -1,5 +1,6 @@
 """Error budget testbench: runs the noise, eye and offset testbenches at one corner and feeds the budget."""
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -8,19 +9,32 @@ from kimtia import budget, eye, prbs, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = {
-    "noise": "benches/noise.sp",
-    "eye": "benches/eye.sp",
-    "offset": "benches/offset.sp",
+    "frontend": {
+        "noise": "benches/noise.sp",
+        "eye": "benches/eye.sp",
+        "offset": "benches/offset.sp",
+    },
+    "channel": {
+        "noise": "benches/channel_noise.sp",
+        "eye": "benches/channel_eye.sp",
+        "offset": "benches/channel_offset.sp",
+    },
 }
 SimulationError = spice.SimulationError
 need = spice.need
 
 
-def simulate(bench, folder, header, netlist):
-    return spice.run(spice.deck_text(ROOT / DECKS[bench], (header, netlist)), folder, bench)
+def simulate(decks, bench, folder, header, netlist):
+    return spice.run(spice.deck_text(ROOT / decks[bench], (header, netlist)), folder, bench)
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="error budget from the noise, eye and offset testbenches")
+    parser.add_argument("--design", choices=sorted(DECKS), default="frontend",
+                        help="the front end's testbenches or the channel's")
+    args = parser.parse_args(argv)
+    decks = DECKS[args.design]
+
     missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
     if missing:
         print("budget: not run by signoff, missing " + ", ".join(missing), file=sys.stderr)
@@ -30,15 +44,15 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
 
     try:
-        noise = simulate("noise", folder, header, netlist)
+        noise = simulate(decks, "noise", folder, header, netlist)
         noise_uv = need(noise, "onoise_total_uv", "noise")
         zt_ohm = need(noise, "zt_ohm", "noise")
 
-        simulate("eye", folder, header, netlist)
+        simulate(decks, "eye", folder, header, netlist)
         time, value = eye.read_waveform(str(folder / "pattern.dat"))
         opening = eye.measure(time, value, prbs.prbs7(prbs.PERIOD * prbs.PERIODS))
 
-        offset = simulate("offset", folder, header, netlist)
+        offset = simulate(decks, "offset", folder, header, netlist)
         offset_mv = need(offset, "offset_mv", "offset")
 
         figures = budget.evaluate(noise_uv, zt_ohm, opening.height * 1e3, offset_mv)

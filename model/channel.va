@@ -4,7 +4,7 @@
 module kimtia_channel(VDDH, VSS, VREF, EN, IN, IBIAS, OUTP, OUTN);
 inout VDDH, VSS, VREF, EN, IN, IBIAS, OUTP, OUTN;
 electrical VDDH, VSS, VREF, EN, IN, IBIAS, OUTP, OUTN;
-electrical reference, ripple, ldo_y, ldo_z, coupled_low, lag, y, z;
+electrical reference, ripple, ldo_y, ldo_z, coupled_low, lag, y, z, coupler, trim, stage_y, stage_z;
 
 // front end, as in kimtia_frontend
 parameter real zt0 = 1500 from (0:inf);              // mid-band differential transimpedance, ohm
@@ -14,7 +14,14 @@ parameter real fhp = 100e3 from (0:inf);             // offset loop high-pass co
 parameter real in_density = 10e-12 from [0:inf);     // white input noise current, A/sqrt(Hz)
 parameter real cin = 200e-15 from [0:inf);           // input capacitance, F
 parameter real rin = 10 from (0:inf);                // input resistance, ohm
-parameter real vcm = 0.736;                          // output common mode at the regulated VDD, V
+
+// gain stage
+parameter real stage_gain = 2.2 from (0:inf);        // mid-band differential voltage gain
+parameter real stage_f0 = 3e9 from (0:inf);          // natural frequency of its pole pair, Hz
+parameter real stage_q = 0.6 from (0:inf);           // quality factor of its pole pair
+parameter real fcouple = 50e3 from (0:inf);          // high-pass corner of the couplers, Hz
+parameter real ftrim = 20e3 from (0:inf);            // high-pass corner of the stage's offset loop, Hz
+parameter real vcm = 0.5;                            // output common mode at the regulated VDD, V
 
 // ldo
 parameter real vdd_ratio = 23.0 / 12.0 from (0:inf); // regulated VDD over VREF
@@ -34,7 +41,7 @@ parameter real ldo_q = 0.14 from (0:inf);
 parameter real fe_gain = 0.097 from [0:inf);         // VDD to the differential output at high frequency
 parameter real fe_fc = 7.3e6 from (0:inf);           // high-pass corner of the front end's own rejection, Hz
 
-real w0, whp, wz, wl, wf, sensed, on, tau, share, awake, coupled;
+real w0, whp, wz, wl, wf, ws, wc, wt, sensed, on, tau, share, awake, coupled;
 
 analog begin
     w0 = `M_TWO_PI * f0;
@@ -42,6 +49,9 @@ analog begin
     wz = `M_TWO_PI * ldo_fz;
     wl = `M_TWO_PI * ldo_f0;
     wf = `M_TWO_PI * fe_fc;
+    ws = `M_TWO_PI * stage_f0;
+    wc = `M_TWO_PI * fcouple;
+    wt = `M_TWO_PI * ftrim;
 
     // enable and soft start: EN low empties the reference filter, so VDD and the outputs
     // fall to 0 and no supply current flows
@@ -74,11 +84,18 @@ analog begin
     I(y) <+ ddt(V(y)) / w0 - V(z);
     I(z) <+ ddt(V(z)) / w0 + V(y) + V(z) / q - (sensed - V(lag));
 
-    // differential output: the front end is awake once VDD is 80 % up, and its outputs
+    // gain stage: the couplers' and the stage loop's high-pass corners, then its pole pair
+    I(coupler) <+ ddt(V(coupler)) / wc + V(coupler) - V(y);
+    I(trim) <+ ddt(V(trim)) / wt + V(trim) - (V(y) - V(coupler));
+    I(stage_y) <+ ddt(V(stage_y)) / ws - V(stage_z);
+    I(stage_z) <+ ddt(V(stage_z)) / ws + V(stage_y) + V(stage_z) / stage_q
+                  - stage_gain * (V(y) - V(coupler) - V(trim));
+
+    // differential output: the channel is awake once VDD is 80 % up, and its outputs
     // fall to 0 with VDD at power-down
     awake = min(share / 0.8, 1.0);
-    V(OUTP, VSS) <+ awake * (vcm + 0.5 * V(y)) + 0.5 * coupled;
-    V(OUTN, VSS) <+ awake * (vcm - 0.5 * V(y)) - 0.5 * coupled;
+    V(OUTP, VSS) <+ awake * (vcm + 0.5 * V(stage_y)) + 0.5 * coupled;
+    V(OUTN, VSS) <+ awake * (vcm - 0.5 * V(stage_y)) - 0.5 * coupled;
 end
 
 endmodule
