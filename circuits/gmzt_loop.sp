@@ -3,9 +3,9 @@
 * bias
 * The units mirror the front end's IBIAS diode from its gate, so nothing is drawn from the bias line.
 xunit pbias IBIAS VSS VSS sg13_lv_nmos w=4u l=2u ng=4            ; four 1 um units of the 20 um diode, 4 ua
-xpdiode pbias pbias VDD VDD sg13_lv_pmos w=8u l=2u ng=4
+xpdiode pbias pbias VDD VDD sg13_lv_pmos w=8u l=2u ng=2
 xotatail otatail pbias VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1     ; 0.25 ua, sets the crossover with the integrator
-xinjtail injtail pbias VDD VDD sg13_lv_pmos w=128u l=2u ng=8     ; 64 ua, about 40 mv of correction at the output
+xinjtail injtail pbias VDD VDD sg13_lv_pmos w=128u l=2u ng=8     ; 64 ua, corrects 25 to 45 mv at the output
 
 * sense low-pass
 xrp SENSEP avgp VSS rhigh w=0.5u l=100u b=0                      ; about 0.28 mohm
