@@ -6,6 +6,7 @@ layout = pya.Layout()
 layout.technology_name = "sg13g2"
 top = layout.create_cell("channel")
 
+METAL1 = layout.layer(8, 0)
 METAL2 = layout.layer(10, 0)
 METAL2_PIN = layout.layer(10, 2)
 METAL3 = layout.layer(30, 0)
@@ -13,13 +14,16 @@ METAL3_PIN = layout.layer(30, 2)
 METAL4 = layout.layer(50, 0)
 METAL4_PIN = layout.layer(50, 2)
 METAL5 = layout.layer(67, 0)
+VIA1 = layout.layer(19, 0)
 VIA2 = layout.layer(29, 0)
 VIA3 = layout.layer(49, 0)
 VIA4 = layout.layer(66, 0)
 TOPMETAL1 = layout.layer(126, 0)
-LAYERS = {"Metal2": METAL2, "Metal3": METAL3, "Metal4": METAL4, "Metal5": METAL5, "TopMetal1": TOPMETAL1}
-CUTS = {("Metal2", "Metal3"): VIA2, ("Metal3", "Metal4"): VIA3, ("Metal4", "Metal5"): VIA4}
-ORDER = ["Metal2", "Metal3", "Metal4", "Metal5"]
+LAYERS = {"Metal1": METAL1, "Metal2": METAL2, "Metal3": METAL3, "Metal4": METAL4, "Metal5": METAL5,
+          "TopMetal1": TOPMETAL1}
+CUTS = {("Metal1", "Metal2"): VIA1, ("Metal2", "Metal3"): VIA2, ("Metal3", "Metal4"): VIA3,
+        ("Metal4", "Metal5"): VIA4}
+ORDER = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 
 
 def leaf(name, x, y, flip=False):
@@ -172,7 +176,7 @@ vddh_rail = (ROW + AMP[1] - 1.4, ROW + AMP[1])
 box("Metal3", pass_vddh[1] - 1.0, vddh_rail[0] + 0.1, AMP_X + 6.0, vddh_rail[1] - 0.1)
 via("Metal2", "Metal3", AMP_X + 0.2, vddh_rail[0] + 0.1, AMP_X + 6.0, vddh_rail[1] - 0.1)
 top_edge = ROW + DECAP[1]
-vddh_port = (pass_vddh[0] - 6.0, pass_vddh[1] + 3.0)
+vddh_port = (pass_vddh[0] - 6.0, pass_vddh[1] - 0.6)
 box("Metal3", pass_vddh[0], ROW + PASS[1] - 1.0, pass_vddh[1], ROW + PASS[1] + 1.0)
 box("Metal4", pass_vddh[0], ROW + PASS[1] - 1.0, pass_vddh[1], ROW + PASS[1] + 1.0)
 box("Metal3", vddh_port[0], ROW + PASS[1] + 1.0, vddh_port[1], top_edge)
@@ -236,8 +240,134 @@ track(ibias_y, IBIAS_X, AMP_X + 0.5)
 pin("Metal2", METAL2_PIN, "IN", -9.0, 4.9, -8.4, 5.3)
 pin("Metal2", METAL2_PIN, "IBIAS", *IBIAS_PIN)
 pin("Metal3", METAL3_PIN, "VSS", -8.6, -2.7, -7.6, -1.5)
-pin("Metal2", METAL2_PIN, "OUTP", 70.94, 12.0, 71.54, 12.7)
-pin("Metal2", METAL2_PIN, "OUTN", 70.94, 14.7, 71.54, 15.4)
 pin("Metal2", METAL2_PIN, "VREF", RIGHT_EDGE - 1.0, ROW + 4.8, RIGHT_EDGE, ROW + 5.8)
+
+# gain stage
+# The transimpedance cell sits at the bottom right with its outputs on the bottom edge,
+# the transconductor above it, and the offset loop above the ldo's amplifier, mirrored
+# so that its sense and vdd pins face the bus that runs down to the stage.
+STAGE_X = 184.52
+ZT_Y = -35.0
+GM_Y = ZT_Y + 17.0
+STAGE = (49.28, 65.88)
+LOOP_X = 121.4
+LOOP_Y = 172.5
+
+leaf("gmzt_zt", STAGE_X, ZT_Y)
+leaf("gmzt_gm", STAGE_X, GM_Y)
+leaf("gmzt_loop", LOOP_X, LOOP_Y, flip=True)
+
+
+def at_stage(x):
+    return STAGE_X + x
+
+
+def at_loop(x):
+    """The loop is mirrored, so the right edge of a pin at x from its own left edge lies at 45 - x."""
+    return LOOP_X + 45.0 - x
+
+
+# zt inputs: gm outputs straight down across the gap between the cells
+for x in (14.35, 34.35):
+    box("Metal2", at_stage(x), ZT_Y + 14.0, at_stage(x + 0.5), GM_Y + 1.0)
+
+# front end outputs east between the supply filter units, then down the gap left of the
+# stage to the couplers' input lines
+box("Metal2", 71.54, 12.0, 183.5, 12.7)
+box("Metal2", 71.54, 14.7, 184.3, 15.4)
+via("Metal2", "Metal4", 183.1, 12.0, 183.5, 12.7)
+box("Metal4", 183.1, GM_Y + 2.0, 183.5, 12.7)
+via("Metal3", "Metal4", 183.1, GM_Y + 2.0, 183.5, GM_Y + 2.5)
+box("Metal3", 183.1, GM_Y + 2.0, at_stage(1.0), GM_Y + 2.5)
+via("Metal2", "Metal3", 183.9, 14.7, 184.3, 15.4)
+box("Metal3", 183.9, GM_Y + 3.0, 184.3, 15.4)
+box("Metal3", 183.9, GM_Y + 3.0, at_stage(1.0), GM_Y + 3.5)
+
+# vdd: thick top metal from the channel's strip east above the stage
+VDD_BAR = (49.6, 58.6)
+box("TopMetal1", STRIP[1] - 0.5, VDD_BAR[0], 230.5, VDD_BAR[1])
+STAGE_VDD = (at_stage(44.0), at_stage(44.7))
+stack("Metal4", "TopMetal1", sum(STAGE_VDD) / 2, VDD_BAR[0] + 1.9)
+box("Metal4", STAGE_VDD[0], ZT_Y + 10.2, STAGE_VDD[1], VDD_BAR[0] + 2.9)
+for y in (ZT_Y, GM_Y):
+    via("Metal1", "Metal4", STAGE_VDD[0], y + 10.3, STAGE_VDD[1], y + 11.1)
+
+# vss: from the ota's rail above down the stage's right edge
+STAGE_VSS = (at_stage(47.9), at_stage(48.6))
+box("Metal4", STAGE_VSS[0], ZT_Y, STAGE_VSS[1], 61.7)
+via("Metal1", "Metal4", STAGE_VSS[0], 60.7, STAGE_VSS[1], 61.7)
+for y in (ZT_Y, GM_Y):
+    via("Metal1", "Metal4", STAGE_VSS[0], y + 0.05, STAGE_VSS[1], y + 0.73)
+
+# loop bus: metal4 lines from the loop down over the ldo row and the ota to metal3 lines
+# above the stage, which turn down over the transconductor
+BUS = {"injp": 161.3, "injn": 162.2, "sensep": at_loop(2.2), "sensen": at_loop(1.45), "vdd": at_loop(0.7)}
+TURN = {"injp": 53.4, "sensep": 54.6, "sensen": 55.8, "injn": 57.0}
+DROP = {"injp": at_stage(16.0), "sensep": at_stage(22.35), "sensen": at_stage(26.35), "injn": at_stage(33.0)}
+for name in ("sensep", "sensen", "vdd"):
+    x = BUS[name]
+    via("Metal3", "Metal4", x, LOOP_Y, x + 0.4, LOOP_Y + 0.4)
+
+# inj pins west of the bus, on two metal3 lines under the loop's bottom edge
+for name, pin_x, y in (("injn", at_loop(41.1), 170.2), ("injp", at_loop(40.2), 170.9)):
+    box("Metal3", pin_x, y, pin_x + 0.4, LOOP_Y + 0.4)
+    box("Metal3", pin_x, y, BUS[name] + 0.4, y + 0.4)
+    via("Metal3", "Metal4", BUS[name], y, BUS[name] + 0.4, y + 0.4)
+bus_top = {"injp": 171.3, "injn": 170.6, "sensep": LOOP_Y + 0.4, "sensen": LOOP_Y + 0.4}
+
+for name, y in TURN.items():
+    x = BUS[name]
+    box("Metal4", x, y, x + 0.4, bus_top[name])
+    via("Metal3", "Metal4", x, y, x + 0.4, y + 0.4)
+    box("Metal3", x, y, DROP[name] + 0.5 if name.startswith("sense") else DROP[name] + 0.4, y + 0.4)
+
+# sense: down to the transimpedance outputs, which are the channel's outputs
+for name in ("sensep", "sensen"):
+    x = DROP[name]
+    via("Metal3", "Metal4", x, TURN[name], x + 0.5, TURN[name] + 0.4)
+    box("Metal4", x, ZT_Y, x + 0.5, TURN[name] + 0.4)
+    via("Metal2", "Metal4", x, ZT_Y, x + 0.5, ZT_Y + 1.0)
+
+# inj: down into the gap between the cells and across to the zt inputs
+for name, strip in (("injp", 14.35), ("injn", 34.35)):
+    x = DROP[name]
+    via("Metal3", "Metal4", x, TURN[name], x + 0.4, TURN[name] + 0.4)
+    box("Metal4", x, GM_Y - 1.6, x + 0.4, TURN[name] + 0.4)
+    via("Metal2", "Metal4", x, GM_Y - 1.6, x + 0.4, GM_Y - 1.2)
+    box("Metal2", min(x, at_stage(strip)), GM_Y - 1.6, max(x + 0.4, at_stage(strip + 0.5)), GM_Y - 1.2)
+
+# loop vdd: the bus line steps east off the other lines onto the thick vdd bar
+LOOP_VDD_X = 170.1
+box("Metal4", BUS["vdd"], 59.0, BUS["vdd"] + 0.4, LOOP_Y + 0.4)
+box("Metal4", BUS["vdd"], 59.0, LOOP_VDD_X + 0.4, 59.4)
+box("Metal4", LOOP_VDD_X, VDD_BAR[0] + 3.0, LOOP_VDD_X + 0.4, 59.4)
+stack("Metal4", "TopMetal1", LOOP_VDD_X + 0.2, VDD_BAR[0] + 3.0)
+
+# loop vss: up over the amplifier from the bus under the ldo row
+LOOP_VSS_X = 148.0
+box("Metal4", LOOP_VSS_X, VSS_BUS[0], LOOP_VSS_X + 0.8, LOOP_Y + 1.0)
+via("Metal2", "Metal4", LOOP_VSS_X, VSS_BUS[0], LOOP_VSS_X + 0.8, VSS_BUS[1])
+via("Metal2", "Metal4", LOOP_VSS_X, LOOP_Y + 0.1, LOOP_VSS_X + 0.8, LOOP_Y + 1.1)
+
+# ibias: the amplifier's drop continues up on metal4 past the vddh link, then east under the loop
+box("Metal4", IBIAS_X - 0.2, ibias_y - 0.2, IBIAS_X + 0.2, 172.0)
+via("Metal3", "Metal4", IBIAS_X - 0.2, ibias_y - 0.2, IBIAS_X + 0.2, ibias_y + 0.2)
+via("Metal2", "Metal4", IBIAS_X - 0.2, 171.6, IBIAS_X + 0.2, 172.0)
+ibias_pin = at_loop(19.5)
+box("Metal2", IBIAS_X - 0.2, 171.6, ibias_pin + 0.4, 172.0)
+via("Metal2", "Metal3", ibias_pin, 171.6, ibias_pin + 0.4, 172.0)
+box("Metal3", ibias_pin, 171.6, ibias_pin + 0.4, LOOP_Y + 0.4)
+
+# ctrl: the integrator joined to the injection pair's gate
+ctrl_ota, ctrl_inj = at_loop(44.1), at_loop(41.9)
+for x in (ctrl_ota, ctrl_inj):
+    box("Metal3", x, 170.8, x + 0.4, LOOP_Y + 0.4)
+    via("Metal2", "Metal3", x, 170.8, x + 0.4, 171.2)
+box("Metal2", ctrl_ota, 170.8, ctrl_inj + 0.4, 171.2)
+label("Metal2", "ctrl", ctrl_ota + 0.2, 171.0)
+
+# channel outputs on the transimpedance cell's own pins
+pin("Metal2", METAL2_PIN, "OUTP", at_stage(22.35), ZT_Y, at_stage(22.85), ZT_Y + 1.0)
+pin("Metal2", METAL2_PIN, "OUTN", at_stage(26.35), ZT_Y, at_stage(26.85), ZT_Y + 1.0)
 
 layout.write(output)
