@@ -2,7 +2,7 @@
 
 * bias inverter
 * One finger of each transconductor device, so vm tracks their switching point at a
-* tenth of their current.
+* sixth of their current.
 xbiasp vm vm VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
 xbiasn vm vm VSS VSS sg13_lv_nmos w=3u l=0.3u ng=1
 
@@ -39,8 +39,8 @@ xbiasrn11 biasn10 biasn11 VSS rhigh w=0.5u l=46u b=0
 xbiasrn12 biasn11 gaten VSS rhigh w=0.5u l=46u b=0
 
 * transconductors
-xinvpp OUTP gatep VDD VDD sg13_lv_pmos w=32u l=0.13u ng=8  ; fingers of the tia, 0.53 ma at typical
-xinvpn OUTP gatep VSS VSS sg13_lv_nmos w=24u l=0.3u ng=8
-xinvnp OUTN gaten VDD VDD sg13_lv_pmos w=32u l=0.13u ng=8
-xinvnn OUTN gaten VSS VSS sg13_lv_nmos w=24u l=0.3u ng=8
+xinvpp OUTP gatep VDD VDD sg13_lv_pmos w=24u l=0.13u ng=6  ; fingers of the tia, 0.4 ma at typical; more gain only amplifies the front end's supply ripple
+xinvpn OUTP gatep VSS VSS sg13_lv_nmos w=18u l=0.3u ng=6
+xinvnp OUTN gaten VDD VDD sg13_lv_pmos w=24u l=0.13u ng=6
+xinvnn OUTN gaten VSS VSS sg13_lv_nmos w=18u l=0.3u ng=6
 .ends gmzt_gm

@@ -125,8 +125,8 @@ def inverter(x, pmos_params, nmos_params, mirror):
 
 def half(mirror):
     name = "INN" if mirror else "INP"
-    right = inverter(INVERTER_X, {"w": "32u", "l": "0.13u", "ng": "8"},
-                     {"w": "24u", "l": "0.3u", "ng": "8"}, mirror)
+    right = inverter(INVERTER_X, {"w": "24u", "l": "0.13u", "ng": "6"},
+                     {"w": "18u", "l": "0.3u", "ng": "6"}, mirror)
 
     # output down to the bottom edge on metal2
     rect(METAL1, right, BUS[0], OUT_X + 0.25, BUS[1], mirror)

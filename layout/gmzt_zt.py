@@ -73,6 +73,8 @@ INVERTER_X = INPUT_X + 0.36
 OUT_X = 22.6
 RF_Y = 12.2
 RF_LINK = (13.0, 13.4)
+RF_LENGTH = 5.0
+RF_HEADS = RF_LENGTH + 0.56
 
 
 def strip(device, source_end, drain_end, mirror):
@@ -87,8 +89,8 @@ def strip(device, source_end, drain_end, mirror):
 
 def half(mirror):
     x = INVERTER_X
-    pmos = place("pmos", {"w": "40u", "l": "0.13u", "ng": "10"}, x, PMOS_Y, mirror)
-    nmos = place("nmos", {"w": "30u", "l": "0.3u", "ng": "10"}, x, NMOS_Y, mirror)
+    pmos = place("pmos", {"w": "28u", "l": "0.13u", "ng": "7"}, x, PMOS_Y, mirror)
+    nmos = place("nmos", {"w": "21u", "l": "0.3u", "ng": "7"}, x, NMOS_Y, mirror)
     strip(pmos, VDD_BOTTOM + 0.3, BUS[1], mirror)
     strip(nmos, VSS_TOP - 0.3, BUS[0], mirror)
     rect(METAL1, x, BUS[0], OUT_X + 0.25, BUS[1], mirror)
@@ -106,10 +108,10 @@ def half(mirror):
     rect(METAL2, OUT_X - 0.25, 0, OUT_X + 0.25, RF_LINK[1], mirror)
 
     # feedback resistor above the vdd rail, from the output to the input
-    place("rppd", {"w": "2u", "l": "5.8u", "b": "0"}, OUT_X - 0.28, RF_Y, mirror, rotate=True)
-    for head_x in (OUT_X, OUT_X - 6.36):
+    place("rppd", {"w": "2u", "l": f"{RF_LENGTH}u", "b": "0"}, OUT_X - 0.28, RF_Y, mirror, rotate=True)
+    for head_x in (OUT_X, OUT_X - RF_HEADS):
         via1(head_x, sum(RF_LINK) / 2, mirror)
-    rect(METAL2, INPUT_X - 0.16, RF_LINK[0], OUT_X - 6.36 + 0.2, RF_LINK[1], mirror)
+    rect(METAL2, INPUT_X - 0.16, RF_LINK[0], OUT_X - RF_HEADS + 0.2, RF_LINK[1], mirror)
 
 
 half(False)
