@@ -1,10 +1,10 @@
-kimtiafrontend enable: start-up from EN rising, with the front end at 0 and 200 uA and with no load
+kimtiafrontend enable: start-up from EN rising, with the front end at 0 and 200 uA and with no load, and power-up with EN tied to VDDH
 
 .include circuits/frontend.sp
 .include circuits/ldo.sp
 .include circuits/channel.sp
 
-vddh VDDH 0 {vdd}
+vddh VDDH 0 pwl(0 {vdd} 1u {vdd} 2u {vdd})
 vref VREF 0 {vref}
 ven EN 0 pwl(0 0 1u 0 1.01u {vdd})
 vbias BIASSUPPLY 0 {vdd}
@@ -26,7 +26,7 @@ xalone VDDHALONE 0 VREF EN IBIAS VDDALONE ldo
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xch.vdd) v(outp) v(outn) v(vddalone)
+save v(xch.vdd) v(outp) v(outn) v(vddalone) v(vddh)
 
 * EN rises at 1 us: VDD within 1 % of its final value by 21 us, and the
 * output offset within 15 mV from 101 us on
@@ -72,6 +72,33 @@ foreach mean 0 200u
     echo "noload_error_pct = $&alone_error"
     echo "noload_peak_v = $&alone_peak"
     echo "noload_final_v = $&alone_final"
+  end
+end
+
+* EN tied to VDDH, which ramps from 0 with VREF and IBIAS already present: the power-on
+* hold must keep the soft start until VDDH is up
+let top = v(vddh)[0]
+set top = "$&top"
+foreach ramp 1u 10u
+  let rampend = $ramp
+  let flat = 2 * rampend
+  alter @vddh[pwl] = [ 0 0 $&rampend $top $&flat $top ]
+  alter @ven[pwl] = [ 0 0 $&rampend $top $&flat $top ]
+  foreach mean 0 200u
+    alter iphoto dc = $mean
+    tran 20n 110u 0 100n
+    let vdd = v(xch.vdd)
+    let offset = abs(v(outp) - v(outn)) * 1000
+    let peak = -1
+    let worst_offset = -1
+    meas tran peak max vdd
+    meas tran worst_offset max offset from=100u to=110u
+    if peak < 0 or worst_offset < 0
+      echo "enable: a measurement failed at ramp $ramp and mean $mean"
+      quit 1
+    end
+    echo "vdd_peak_v = $&peak"
+    echo "offset_mv = $&worst_offset"
   end
 end
 .endc

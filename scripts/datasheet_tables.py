@@ -13,7 +13,7 @@ from kimtia import budget, config, spice  # noqa: E402
 
 CORNERS = tuple(config.corner_names("signoff/frontend.toml"))
 CHANNEL_CORNERS = tuple(config.corner_names("signoff/channel.toml"))
-LDO_CELLS = ("ldo_amp", "ldo_pass", "ldo_decap", "ldo_divider", "channel")
+LDO_CELLS = ("ldo_amp", "ldo_pass", "ldo_decap", "ldo_divider", "ldo_hold", "channel")
 CELLS = ("tia", "tia_replica", "supply_filter", "dcoc_sink", "s2d", "dcoc_ota", "lowpass", "bias")
 ROWS = (
     ("transimpedance", "transimpedance (dBOhm)", "at least 60", 2),
