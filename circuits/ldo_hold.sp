@@ -24,5 +24,5 @@ xkick hold VDDH hold VSS sg13_lv_nmos w=2u l=2u ng=1          ; about 50 ff to V
 xinvp holdb hold VDDH VDDH sg13_lv_pmos w=1u l=0.13u ng=1
 xinvn holdb hold VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xpullup GATE holdb VDDH VDDH sg13_lv_pmos w=2u l=0.13u ng=1
-xdischarge VREFF hold VSS VSS sg13_lv_nmos w=2u l=0.3u ng=1   ; empties 4 pf within 0.2 us, and leaks little into the 600 kohm filter
+xdischarge VREFF hold VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  ; short for its higher threshold: 2 na into the 600 kohm filter at fast_hot, where a 2/0.3 um one leaked 23 na
 .ends ldo_hold

@@ -106,6 +106,8 @@ AMP_X = 127.0
 AMP = (26.0, 23.8)
 DIVIDER_X = 166.8
 DIVIDER = (67.0, 70.6)
+HOLD_X = PASS_X
+HOLD_Y = ROW + PASS[1] + 0.6
 RIGHT_EDGE = DIVIDER_X + DIVIDER[0]
 
 leaf("frontend", 0.0, 0.0)
@@ -113,6 +115,7 @@ leaf("ldo_decap", DECAP_X, ROW)
 leaf("ldo_pass", PASS_X, ROW, flip=True)
 leaf("ldo_amp", AMP_X, ROW)
 leaf("ldo_divider", DIVIDER_X, ROW)
+leaf("ldo_hold", HOLD_X, HOLD_Y)
 
 decap_vdd = (DECAP_X + DECAP[0] - 3.0, DECAP_X + DECAP[0])
 pass_vdd = (PASS_X, PASS_X + 10.0)
@@ -212,15 +215,32 @@ track(sense_y, SENSE_X, DIVIDER_X + 0.5)
 
 # enb and vreff: down through the divider's free metal3 at its right end
 divider_vreff_x = DIVIDER_X + 62.0
+hold_vreff = HOLD_X + 12.5
 divider_enb_x = DIVIDER_X + 63.4
 drop(divider_enb_x, ROW + 3.9, ENB_Y)
 track(ENB_Y, pass_enb, divider_enb_x)
 drop(pass_enb, ROW + 0.3, ENB_Y, width=0.5)
 drop(divider_vreff_x, ROW + 2.5, VREFF_Y)
-track(VREFF_Y, VREFF_X, divider_vreff_x)
+track(VREFF_Y, hold_vreff, divider_vreff_x)
 vreff_y = ROW + 7.4
 drop(VREFF_X, vreff_y, VREFF_Y)
 track(vreff_y, VREFF_X, AMP_X + 0.5)
+
+# power-on hold above the pass device
+# Its vreff and vss come up on metal4 between the pass device's supply strips, and its
+# gate line continues the pass device's own on metal3.
+hold_gate = HOLD_X + 18.6
+box("Metal3", hold_gate - 0.5, ROW + 20.7, hold_gate + 0.5, HOLD_Y + 1.0)
+box("Metal4", hold_vreff - 0.3, VREFF_Y - 0.2, hold_vreff + 0.3, HOLD_Y + 1.0)
+via("Metal2", "Metal4", hold_vreff - 0.3, VREFF_Y - 0.2, hold_vreff + 0.3, VREFF_Y + 0.2)
+via("Metal3", "Metal4", hold_vreff - 0.2, HOLD_Y + 0.1, hold_vreff + 0.2, HOLD_Y + 0.9)
+hold_vss = HOLD_X + 16.05
+box("Metal4", hold_vss - 0.3, VSS_BUS[0], hold_vss + 0.3, HOLD_Y + 2.5)
+via("Metal2", "Metal4", hold_vss - 0.3, VSS_BUS[0], hold_vss + 0.3, VSS_BUS[1])
+via("Metal3", "Metal4", hold_vss - 0.2, HOLD_Y + 1.5, hold_vss + 0.2, HOLD_Y + 2.5)
+hold_vddh = (HOLD_Y + 10.2, HOLD_Y + 11.4)
+box("Metal2", HOLD_X + 19.0, hold_vddh[0], vddh_port[0] + 1.2, hold_vddh[1])
+via("Metal2", "Metal4", vddh_port[0] + 0.2, hold_vddh[0], vddh_port[0] + 1.2, hold_vddh[1])
 
 # ibias: up the front end's left edge from its pin, along the channel to the amplifier
 IBIAS_PIN = (-9.0, 63.88, -8.0, 64.88)
