@@ -26,7 +26,8 @@ nch VDDH 0 VREF EN IN IBIAS OUTP OUTN channel_va
 csamplep OUTP 0 100f
 csamplen OUTN 0 100f
 
-.options interp
+* trapezoidal integration rings on the chain of high-pass nodes and takes thirty times the steps
+.options interp method=gear
 .tran 25p {stop} 0 25p
 
 .control

@@ -54,3 +54,23 @@ def test_document_keeps_failures():
     assert "- slow_cold: model_sink: no balance point for the sink" in text
     row = next(line for line in text.splitlines() if line.startswith("slow_cold"))
     assert "failed" in row and "56.80" not in row
+
+
+def test_droop_of_the_corner_sum_over_31_bits():
+    # 2 pi x 100 kHz x 31 x 400 ps
+    assert wander.droop_pct(100e3) == pytest.approx(0.7791, rel=1e-3)
+    assert wander.droop_pct(200e3) == pytest.approx(2 * wander.droop_pct(100e3), rel=1e-12)
+
+
+def test_channel_document_gives_the_corner_sum_and_keeps_failures():
+    passed = wander.Record("typical", 1 << 12, figures={"zt0_dbohm": 63.5, "stage_gain_db": 7.1,
+                                                         "corner_sum_khz": 150.0, "bw_error_pct": 2.0},
+                           eye_mv=150.0, errors=0, drift_mv=3.0, span_mv=4.0,
+                           eye_by_length={length: 150.0 for length in wander.LENGTHS})
+    failed = wander.Record("fast_cold", 1 << 12, failure="channel_fit: no crossover")
+    text = wander.document([passed, failed], "abc1234", 1 << 12, wander.DESIGNS["channel"])
+    assert text.startswith("Baseline wander of the channel")
+    assert "signoff sim signoff/channel.toml channel_fit" in text
+    row = next(line for line in text.splitlines() if line.startswith("typical"))
+    assert "150.0" in row and "1.17" in row
+    assert "- fast_cold: channel_fit: no crossover" in text
