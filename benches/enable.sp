@@ -33,7 +33,7 @@ save v(xch.vdd) v(outp) v(outn) v(vddalone) v(vddh)
 * A failed meas keeps its value from the run before, so each starts from -1 and is checked.
 foreach mean 0 200u
   alter iphoto dc = $mean
-  tran 20n 121u 0 50n
+  tran 20n 121u 0 250n
   let vdd = v(xch.vdd)
   let offset = abs(v(outp) - v(outn)) * 1000
   wrdata enable_$mean vdd offset v(vddalone)
@@ -86,7 +86,7 @@ foreach ramp 1u 10u
   alter @ven[pwl] = [ 0 0 $&rampend $top $&flat $top ]
   foreach mean 0 200u
     alter iphoto dc = $mean
-    tran 20n 110u 0 100n
+    tran 20n 110u 0 250n
     let vdd = v(xch.vdd)
     let offset = abs(v(outp) - v(outn)) * 1000
     let peak = -1
@@ -99,6 +99,8 @@ foreach ramp 1u 10u
     end
     echo "vdd_peak_v = $&peak"
     echo "offset_mv = $&worst_offset"
+    echo "tied_peak_v = $&peak"
+    echo "tied_offset_mv = $&worst_offset"
   end
 end
 .endc

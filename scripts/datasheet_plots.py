@@ -166,6 +166,37 @@ def channel_enable():
     save(figure, "plot_channel_enable.png")
 
 
+def channel_transimpedance():
+    figure, axes = plt.subplots(figsize=SIZE)
+    for index, corner in enumerate(CHANNEL_CORNERS):
+        curve = table(CHANNEL / "channel_ac" / corner / "channel_zt_100u")
+        axes.semilogx(curve["frequency"], 20 * np.log10(curve["zt"]), color=f"C{index}", label=corner)
+    axes.axhline(67, color="black", linewidth=0.6, linestyle="--")
+    axes.set_xlim(1e3, 2e10)
+    axes.set_ylim(40, 85)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("transimpedance (dBohm)")
+    axes.set_title("channel transimpedance at a 100 uA mean")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    save(figure, "plot_channel_transimpedance.png")
+
+
+def channel_eye():
+    wave = table(CHANNEL / "channel_eye" / "slow_cold" / "pattern.dat")
+    time, value = wave["time"], wave["vdiff"]
+    figure, axes = plt.subplots(figsize=SIZE)
+    start = prbs.START + prbs.PERIOD * prbs.UI
+    for first in np.arange(start, time[-1] - 2 * prbs.UI, prbs.UI):
+        window = (time >= first) & (time <= first + 2 * prbs.UI)
+        axes.plot((time[window] - first) * 1e12, value[window] * 1e3, color="tab:blue", alpha=0.15, linewidth=0.8)
+    axes.set_xlabel("time (ps)")
+    axes.set_ylabel("OUTP - OUTN (mV)")
+    axes.set_title("eye at the sampler, slow_cold, 40 uA peak-to-peak on 100 uA")
+    axes.grid(True, alpha=0.3)
+    save(figure, "plot_channel_eye_slow_cold.png")
+
+
 if __name__ == "__main__":
     DOC.mkdir(exist_ok=True)
     transimpedance()
@@ -175,3 +206,5 @@ if __name__ == "__main__":
     supply()
     channel_supply()
     channel_enable()
+    channel_transimpedance()
+    channel_eye()

@@ -13,7 +13,8 @@ from kimtia import budget, config, spice  # noqa: E402
 
 CORNERS = tuple(config.corner_names("signoff/frontend.toml"))
 CHANNEL_CORNERS = tuple(config.corner_names("signoff/channel.toml"))
-LDO_CELLS = ("ldo_amp", "ldo_pass", "ldo_decap", "ldo_divider", "ldo_hold", "channel")
+CHANNEL_CELLS = ("ldo_amp", "ldo_pass", "ldo_decap", "ldo_divider", "ldo_hold", "gmzt_gm", "gmzt_zt", "gmzt_loop",
+                 "channel")
 CELLS = ("tia", "tia_replica", "supply_filter", "dcoc_sink", "s2d", "dcoc_ota", "lowpass", "bias")
 ROWS = (
     ("transimpedance", "transimpedance (dBOhm)", "at least 60", 2),
@@ -53,7 +54,10 @@ CHANNEL_ROWS = (
     ("ldo_phase_margin", "ldo phase margin (deg)", "at least 60", 1, "min"),
     ("ldo_rejection", "VDDH to VDD, 1 to 100 kHz (dB)", "at most -30", 1, "max"),
     ("channel_rejection", "VDDH to OUTP - OUTN (dB)", "at most -20", 1, "max"),
-    ("channel_eye", "eye, 40 uA peak-to-peak (mV)", "at least 25", 1, "min"),
+    ("channel_transimpedance", "transimpedance at 100 MHz (dBOhm)", "at least 67", 2, "min"),
+    ("channel_bandwidth", "bandwidth (GHz)", "at least 1.4", 3, "min"),
+    ("channel_highpass", "high-pass corner (kHz)", "at most 200", 1, "max"),
+    ("channel_eye", "eye, 40 uA peak-to-peak (mV)", "at least 75", 1, "min"),
     ("channel_function", "function (errors)", "0", 0, "max"),
     ("channel_noise", "noise over the front end's own (x)", "at most 1.1", 3, "max"),
     ("enable_settling", "VDD 20 us after EN (% from final)", "at most 1", 3, "max"),
@@ -62,6 +66,14 @@ CHANNEL_ROWS = (
     ("quiescent", "ldo quiescent current (uA)", "at most 100", 1, "max"),
     ("powerdown", "VDDH current, EN low (uA)", "at most 5 at fast_hot", 3, "max"),
     ("powerdown_vdd", "VDD, EN low (mV)", "at most 50 at fast_hot", 3, "max"),
+    ("channel_overload", "errors at full extinction", "0", 0, "max"),
+    ("channel_offset", "offset, 0 to 200 uA (mV)", "at most 15", 3, "max"),
+    ("channel_offset_mismatch", "offset, 30 mismatch samples (mV)", "at most 15", 2, "max"),
+    ("gmzt_phase_margin", "stage loop phase margin (deg)", "at least 60", 1, "min"),
+    ("channel_power", "power from VDDH (mW)", "at most 9 at typical", 2, "max"),
+    ("gmzt_power", "stage power at 1.15 V (mW)", "at most 3 at typical", 2, "max"),
+    ("channel_model_agreement", "model bandwidth error (%)", "at most 15 at typical", 2, "max"),
+    ("channel_sensitivity", "sensitivity, stretch (dBm OMA)", "at most -18", 2, "max"),
 )
 MEANS = ("0u", "100u", "200u")
 SWINGS = ("400u", "200u")
@@ -288,6 +300,29 @@ def channel_supply(run):
                   "VDDH to OUTP - OUTN, highest (dB)", "ldo phase margin (deg)"], rows)
 
 
+def every_value(path, name):
+    """Every value printed under one name in a testbench's log."""
+    if not path.is_file():
+        raise TableError(f"no {path}")
+    found = [float(match.group(2)) for match in map(spice.FIGURE.match, path.read_text(errors="replace").splitlines())
+             if match and match.group(1) == name]
+    if not found or not all(math.isfinite(value) for value in found):
+        raise TableError(f"{path}: no finite figure {name}")
+    return found
+
+
+def channel_power_up(run):
+    rows = []
+    for corner in CHANNEL_CORNERS:
+        path = run / "channel" / "spec" / "enable" / corner / "run.log"
+        peaks = every_value(path, "tied_peak_v")
+        offsets = every_value(path, "tied_offset_mv")
+        final = need(figures(path), "vdd_final_v", "enable " + corner)
+        rows.append([corner, f"{len(peaks)}", f"{max(peaks):.4f}", f"{final:.4f}", f"{max(offsets):.3f}"])
+    return table(["Corner", "runs", "VDD peak (V)", "final VDD at 200 uA, EN rising (V)",
+                  "offset 100 to 110 us (mV)"], rows)
+
+
 def channel_enable(run):
     rows = []
     for corner in CHANNEL_CORNERS:
@@ -305,11 +340,63 @@ def channel_model(run):
     return table(["Figure", "typical"], [[name, f"{need(found, name, 'channel_model') or 0.0:.3f}"] for name in names])
 
 
+def channel_stage(run):
+    rows = []
+    for corner in CHANNEL_CORNERS:
+        ac = bench(run, "channel_ac", corner, config="channel")
+        offset = bench(run, "channel_offset", corner, config="channel")
+        margin = bench(run, "gmzt_margin", corner, config="channel")
+        eye = bench(run, "channel_eye", corner, "post.log", config="channel")
+        rows.append([corner,
+                     f"{need(ac, 'peaking_db', 'channel_ac ' + corner):.2f}",
+                     f"{need(ac, 'hp_khz', 'channel_ac ' + corner):.1f}",
+                     f"{need(margin, 'crossover_khz', 'gmzt_margin ' + corner):.1f}",
+                     f"{need(offset, 'out_cm_mv_0u', 'channel_offset ' + corner):.1f}",
+                     f"{need(eye, 'pattern_latency_ps', 'channel_eye ' + corner):.0f}"])
+    return table(["Corner", "peaking (dB)", "high-pass corner, all three (kHz)", "stage loop crossover (kHz)",
+                  "output common mode (mV)", "eye latency (ps)"], rows)
+
+
+def channel_fit(run):
+    found = bench(run, "channel_fit", "typical", "channel_model_figures.txt", config="channel")
+    names = (("zt0_dbohm", "front end Zt0 at 1.15 V (dBOhm)", 2), ("f0_ghz", "front end f0 (GHz)", 3),
+             ("q", "front end q", 3), ("hp_khz", "front end loop corner (kHz)", 1),
+             ("stage_gain_db", "stage gain (dB)", 2), ("stage_f0_ghz", "stage f0 (GHz)", 3),
+             ("stage_q", "stage q", 3), ("couple_khz", "couplers' corner (kHz)", 1),
+             ("trim_khz", "stage loop corner (kHz)", 1), ("corner_sum_khz", "sum of the three corners (kHz)", 1),
+             ("bw_model_ghz", "model bandwidth (GHz)", 3), ("bw_channel_ghz", "channel bandwidth (GHz)", 3),
+             ("bw_error_pct", "bandwidth error (%)", 2))
+    return table(["Figure", "typical"], [[label, f"{need(found, name, 'channel_fit'):.{digits}f}"]
+                                         for name, label, digits in names])
+
+
+def channel_sensitivity(run):
+    values = channel_values(run)
+    samples = values.get(("channel_offset_mismatch", "slow_cold"))
+    if not samples:
+        raise TableError("no channel mismatch offsets in the run")
+    largest = max(samples, key=abs)
+    rows = []
+    for corner in CHANNEL_CORNERS:
+        path = run / "channel" / "spec" / "channel_budget" / corner / "budget.txt"
+        try:
+            noise_uv, zt_ohm, eye_mv, offset_mv = budget.inputs(str(path))
+            own = budget.evaluate(noise_uv, zt_ohm, eye_mv, offset_mv)
+            worst = budget.evaluate(noise_uv, zt_ohm, eye_mv, abs(largest))
+        except budget.BudgetError as error:
+            raise TableError(str(error)) from error
+        rows.append([corner, f"{noise_uv:.0f}", f"{zt_ohm:.0f}", f"{own['isi']:.3f}", f"{offset_mv:.3f}",
+                     f"{own['sensitivity_dbm']:.2f}", f"{worst['sensitivity_dbm']:.2f}"])
+    header = ["Corner", "output noise (uV rms)", "Zt0 (Ohm)", "ISI", "own offset (mV)",
+              "at own offset (dBm)", f"at {abs(largest):.2f} mV (dBm)"]
+    return table(header, rows), abs(largest)
+
+
 def channel_cells(run):
     result = report(run, "channel")
     checks = result["checks"]
     rows = []
-    for cell in LDO_CELLS:
+    for cell in CHANNEL_CELLS:
         area = result["figures"].get(f"{cell}.area_um2")
         wiring = checks["pex"]["figures"].get(f"{cell}.wiring_fF", {}).get("value")
         if area is None or wiring is None:
@@ -363,6 +450,7 @@ def main():
         values = specification(run)
         groups, resistors, silent = noise_groups(run)
         budget_table, largest = sensitivity(run, values)
+        channel_budget_table, channel_largest = channel_sensitivity(run)
         parts = [
             "Results\n=======\n",
             f"This file is generated by ``scripts/datasheet_tables.py`` from the run folders of\n"
@@ -400,6 +488,18 @@ def main():
             "The rows of ``signoff/channel.toml`` at its own corners, on the extracted channel (the\n"
             "loop row on the drawn cells joined by the schematic's wiring).\n",
             channel_performance(run),
+            "Gain stage by corner\n--------------------\n",
+            "From the ``channel_ac``, ``channel_offset``, ``gmzt_margin`` and ``channel_eye`` testbenches.\n",
+            channel_stage(run),
+            "Channel sensitivity by corner\n-----------------------------\n",
+            "The error budget through the channel (``channel_budget`` testbench) at each corner's own\n"
+            "residual offset, and at the largest offset of the 30 mismatch samples at slow_cold\n"
+            f"({channel_largest:.2f} mV).\n",
+            channel_budget_table,
+            "Channel model parameters\n------------------------\n",
+            "Fitted by the ``channel_fit`` testbench from block runs of the front end and the gain\n"
+            "stage on a 1.15 V supply at a 100 uA mean, and the compiled model against the channel.\n",
+            channel_fit(run),
             "Channel power\n-------------\n",
             "Power from VDDH during the eye run of the channel, beside the front end's own from its\n"
             "direct supply at the corner of the same name, where VDD is 1.20 V at typical, 1.08 V at\n"
@@ -409,6 +509,11 @@ def main():
             "Channel rejection by corner\n---------------------------\n",
             "From the ``ldo_psrr`` testbench at a 100 uA mean and the ``ldo_loop`` testbench.\n",
             channel_supply(run),
+            "Power-up with EN tied high\n--------------------------\n",
+            "The ``enable`` testbench with EN tied to VDDH and VDDH ramped from 0 in 1 us and in 10 us,\n"
+            "at means of 0 and 200 uA, VREF and IBIAS present from the start: the highest VDD and the\n"
+            "largest output offset of the four runs.\n",
+            channel_power_up(run),
             "Enable with no load\n-------------------\n",
             "The ldo alone in the ``enable`` testbench, printed and not judged.\n",
             channel_enable(run),
