@@ -10,7 +10,9 @@ the error budget was read by itself (L1 to L4). Last, the block testbenches
 were run at crossings of the specification's ranges that the locked corners
 leave out (X1 and X2). The drawn front end was then read for what a user
 would refuse although every row is met (B1), and the plan for the channel's
-LDO with power-down was read by itself (B2 to B5).
+LDO with power-down was read by itself (B2 to B5). The landed channel was
+then run against cases of its own outside CI (P1), and the plan for the
+gain stage was checked by hand calculation (G1 and G3).
 
 .. list-table::
    :header-rows: 1
@@ -285,6 +287,48 @@ LDO with power-down was read by itself (B2 to B5).
      - ``tests/test_channel_model.py`` against the model's equations, and
        the ``channel_model`` testbench of ``signoff/channel.toml`` against
        the extracted channel at typical (commit 80ffd83).
+   * - P1
+     - EN tied to VDDH and VDDH ramped from 0 in 1 us, with VREF and IBIAS
+       present: EN releases the reference filter's discharge at a few
+       hundred mV of VDDH, the filter is charged before the amplifier wakes,
+       and VDD follows VDDH to 1.336 V at typical and 1.356 V at fast_hot,
+       above the front end's 1.32 V.
+     - serious
+     - ``ldo_hold`` keeps the pass gate at VDDH and the reference filter
+       empty until VDDH passes a PMOS diode drop plus 10/7 of an NMOS
+       threshold, from a string of 1.6 MOhm, and then lets the soft start
+       run. It adds about 1.2 uA to the power-down current at fast_hot.
+     - The rows enable_peak and enable_offset of ``signoff/channel.toml``
+       also hold the tied-EN power-up with 1 us and 10 us ramps at 0 and
+       200 uA at every corner (``enable`` testbench, commit RUNCOMMIT).
+   * - G1
+     - The plan's 10 dB from one gm-ZT stage took ZT = RF A/(1 + A) with the
+       inverter's open gain. RF and the sampler load the ZT inverter and the
+       transconductor's output resistance loads its input, so the node
+       equations give 6 to 9 dB at slow_cold within 2 mW, and the channel
+       would reach 66 to 68 dBOhm against 70.
+     - serious
+     - The stage is budgeted at 7 dB with a row of 67 dBOhm and 70 as the
+       goal. The drawn stage gives 6.8 dB at slow_cold and is held there,
+       because more gain also lifts the front end's own supply ripple past
+       the channel_rejection row (``doc/failures.rst``).
+     - The rows channel_transimpedance, channel_bandwidth and channel_eye
+       and their goals at every corner (``channel_ac`` and ``channel_eye``
+       testbenches, commit RUNCOMMIT).
+   * - G3
+     - The channel's model had two high-pass corners where the circuit has
+       three in series (the front end's loop, the couplers and the stage's
+       loop). A run of equal bits droops by the sum of the corners, so the
+       wander record would understate it by a third at fast_cold.
+     - moderate
+     - ``model/channel.va`` carries all three, fitted from block runs at the
+       corner: the front end's own corner, the couplers' with the stage's
+       loop held at its operating point, and the stage loop's from the
+       closed stage. ``doc/wander_channel.rst`` gives their sum and the
+       31-bit droop at every corner.
+     - The ``channel_fit`` testbench and the row channel_model_agreement at
+       typical (commit RUNCOMMIT), ``tests/test_channel_model_bench.py``, and
+       ``make wander``.
 
 Planted faults
 --------------
@@ -338,6 +382,14 @@ project, with first lines that say it is a deliberate test bug.
      - The vdd_regulated row in the faults check of ``signoff run
        signoff/channel.toml`` (commit 80ffd83), with VDD at 1.31 to 1.44 V over
        the five corners against 1.115 to 1.185 V.
+   * - ``stage_sense_swapped`` in ``signoff/channel.toml``
+     - The gain stage's offset loop senses OUTN on its SENSEP input and OUTP
+       on SENSEN, exchanged at the top level in the schematic and in the
+       drawn bus alike, so LVS still matches and the loop has positive
+       feedback.
+     - The channel_offset row in the faults check of ``signoff run
+       signoff/channel.toml`` (commit RUNCOMMIT), with FAULTFIGURE over the
+       five corners against 15 mV.
 
 A slip that only the extracted bandwidth would see was tried first and
 dropped, because no realistic one is caught at every corner. IN drawn on

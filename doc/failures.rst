@@ -331,3 +331,86 @@ Channel VDD strip planned over the bias capacitor
    pass. It now runs at x 77.5 to 82.5 um from the decoupling's top plate
    straight down to the front end's own TopMetal1 strap at y 14 to 18 um,
    1.9 um clear of the pass device's gate plate.
+
+Power-on hold that never asserted at the hot corners
+   The first power-on hold for the LDO fed a tap of a resistor string from
+   VDDH into a long NMOS with a weak PMOS load. The long lv NMOS has a
+   threshold of only about 0.17 V at l = 1 um (the reverse short-channel
+   effect), so at the hot corners the hold never asserted, and where it did
+   the release spread from 0.43 to 1.45 V of VDDH. The string now hangs from
+   a PMOS diode and a short NMOS (l = 0.13 um) senses its 7/10 tap, so the
+   hold lets go when VDDH passes a PMOS diode drop plus 10/7 of an NMOS
+   threshold, 0.58 to 1.20 V over the corners (block runs of the LDO alone
+   while sizing, not kept).
+
+Power-on hold too slow on the 1 us ramp
+   With an always-on l = 40 um load the hold node lagged VDDH on the 1 us
+   ramp, the inverter after it followed VDDH up, and VDD peaked at 1.31 to
+   1.50 V, because VREF is present from t = 0 and the reference filter was
+   not emptied in time. A MOS gate capacitor from the hold node to VDDH now
+   lifts it on a fast ramp, the load is mirrored from the diode, and the
+   discharge of the reference filter is stronger. Every corner and ramp then
+   peaks at its final VDD (``enable`` testbench, tied-EN runs).
+
+Hold discharge switch leaking into the reference filter
+   The first discharge switch (w = 2 um, l = 0.3 um) leaked 23 nA into the
+   600 kOhm reference filter at fast_hot, which pulled VDD down to 1.1298 V.
+   A 1 um by 0.13 um switch, with its higher threshold, leaks 1.9 nA and
+   still empties the 4 pF capacitor within a fraction of a microsecond.
+
+Gain stage loop: cascoded mirror collapsed at fast_hot
+   The stage loop's transconductor first copied the cascoded mirror of
+   dcoc_ota. At 62 nA a side the low threshold of the long lv NMOS put its
+   diode node at 0.15 V at fast_hot, the cascode fell out of saturation and
+   the loop's DC gain fell to 10.7 dB. A plain mirror of 1 um by 40 um in
+   strong inversion holds the diode node at 0.27 to 0.35 V and gives 24.6 to
+   30.6 dB. The injection pair's bulk is on VDD, because with its gate near
+   0.2 V at fast_hot the pair had only 0.05 V across it with the bulk on its
+   source. Its tail is 64 uA, because a 48 uA tail corrected only 19 mV of
+   output offset at fast_hot.
+
+Gain stage over its power budget
+   The first gain stage (transconductors of 40 um and 30 um in 10 fingers,
+   transimpedance inverters of 48 um and 36 um in 12) drew 2.96 mA at
+   typical, 3.4 mW against 3 mW.
+
+Gain stage lifting the front end's supply ripple past -20 dB
+   The first drawn stage (transconductors of 8 fingers, transimpedance
+   inverters of 10 and a 0.78 kOhm feedback) gave the channel 75.5 to
+   79.8 dBOhm, and channel_rejection failed at fast_cold with -16.5 dB
+   against -20 dB (``signoff run signoff/channel.toml`` on commit af22f14).
+   The stage amplifies whatever differential ripple the front end's S2D puts
+   out, and above the LDO's crossover the ripple on VDD is only 7 to 18 dB
+   under VDDH from 10 to 160 MHz, so the channel's supply gain is the front
+   end's own times the stage's 16 dB at fast_cold. A schematic run at
+   fast_cold showed the front end's outputs at -34.7 dB from VDDH at 100 MHz
+   and the channel's at -18.7 dB, 16 dB apart. The stage's gain was traded
+   against the rejection, the transimpedance goal and the noise row over
+   fourteen sizings in schematic runs (``channel_ac``, ``ldo_psrr``,
+   ``gmzt_power`` and ``channel_noise`` at slow_cold, fast_cold, typical and
+   slow_hot, not kept). Four transconductor fingers pushed the noise ratio to
+   1.12. Six transconductor fingers with five transimpedance fingers and a
+   0.73 kOhm feedback gave -21.8 dB extracted, but only 1.449 GHz at
+   slow_cold, because a small transimpedance inverter feels the 40 fF of
+   each injection drain and the loop's routes more. Seven transimpedance
+   fingers and a 0.69 kOhm feedback keep the bandwidth.
+
+Gain stage's loop placed over the VDDH strip
+   The gain stage's loop was first placed at x = 121 um above the LDO's
+   amplifier, where the VDDH port strip of the channel runs up to
+   x = 123.6 um on Metal3 and Metal4. LVS found VDDH shorted to IBIAS, OUTP
+   and OUTN through the loop's own wiring. The strip now ends at
+   x = 120.0 um, 15.4 um wide, and the loop sits at x = 121.4 um, as far
+   right as the divider below allows.
+
+Offset printed below a tenth of a millivolt
+   With the gain stage's loop the channel's output offset after EN rises
+   fell to 0.01 to 0.14 mV, and ``signoff`` took enable_offset for a figure
+   printed without its unit's prefix. The enable testbench now lists
+   offset_mv in its as_printed, as the offset testbenches do.
+
+Channel model's wander run ringing under trapezoidal integration
+   The channel's PRBS31 record through the model took 294,000 time points
+   for 200 ns where the front end's takes 8,700, because trapezoidal
+   integration rings on the chain of three high-pass nodes. The wander deck
+   integrates with gear, which takes 9,500.

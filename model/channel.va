@@ -21,7 +21,7 @@ parameter real stage_f0 = 3e9 from (0:inf);          // natural frequency of its
 parameter real stage_q = 0.6 from (0:inf);           // quality factor of its pole pair
 parameter real fcouple = 50e3 from (0:inf);          // high-pass corner of the couplers, Hz
 parameter real ftrim = 20e3 from (0:inf);            // high-pass corner of the stage's offset loop, Hz
-parameter real vcm = 0.5;                            // output common mode at the regulated VDD, V
+parameter real vcm = 0.504;                          // output common mode at the regulated VDD, V
 
 // ldo
 parameter real vdd_ratio = 23.0 / 12.0 from (0:inf); // regulated VDD over VREF
@@ -38,10 +38,10 @@ parameter real ldo_dc = 2.0e-3 from [0:inf);         // VDDH to VDD at low frequ
 parameter real ldo_fz = 14e3 from (0:inf);           // where the loop gain starts to fall, Hz
 parameter real ldo_f0 = 8e6 from (0:inf);            // pole pair of the loop crossover and the decoupling, Hz
 parameter real ldo_q = 0.14 from (0:inf);
-parameter real fe_gain = 0.097 from [0:inf);         // VDD to the differential output at high frequency
+parameter real fe_gain = 0.18 from [0:inf);          // VDD to the front end's differential output at high frequency
 parameter real fe_fc = 7.3e6 from (0:inf);           // high-pass corner of the front end's own rejection, Hz
 
-real w0, whp, wz, wl, wf, ws, wc, wt, sensed, on, tau, share, awake, coupled;
+real w0, whp, wz, wl, wf, ws, wc, wt, sensed, on, tau, share, awake, coupled, fe_out;
 
 analog begin
     w0 = `M_TWO_PI * f0;
@@ -84,18 +84,20 @@ analog begin
     I(y) <+ ddt(V(y)) / w0 - V(z);
     I(z) <+ ddt(V(z)) / w0 + V(y) + V(z) / q - (sensed - V(lag));
 
-    // gain stage: the couplers' and the stage loop's high-pass corners, then its pole pair
-    I(coupler) <+ ddt(V(coupler)) / wc + V(coupler) - V(y);
-    I(trim) <+ ddt(V(trim)) / wt + V(trim) - (V(y) - V(coupler));
+    // gain stage: the front end's output with its share of the supply ripple, through the
+    // couplers' and the stage loop's high-pass corners, then the stage's pole pair
+    fe_out = V(y) + coupled;
+    I(coupler) <+ ddt(V(coupler)) / wc + V(coupler) - fe_out;
+    I(trim) <+ ddt(V(trim)) / wt + V(trim) - (fe_out - V(coupler));
     I(stage_y) <+ ddt(V(stage_y)) / ws - V(stage_z);
     I(stage_z) <+ ddt(V(stage_z)) / ws + V(stage_y) + V(stage_z) / stage_q
-                  - stage_gain * (V(y) - V(coupler) - V(trim));
+                  - stage_gain * (fe_out - V(coupler) - V(trim));
 
     // differential output: the channel is awake once VDD is 80 % up, and its outputs
     // fall to 0 with VDD at power-down
     awake = min(share / 0.8, 1.0);
-    V(OUTP, VSS) <+ awake * (vcm + 0.5 * V(stage_y)) + 0.5 * coupled;
-    V(OUTN, VSS) <+ awake * (vcm - 0.5 * V(stage_y)) - 0.5 * coupled;
+    V(OUTP, VSS) <+ awake * (vcm + 0.5 * V(stage_y));
+    V(OUTN, VSS) <+ awake * (vcm - 0.5 * V(stage_y));
 end
 
 endmodule

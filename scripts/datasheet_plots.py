@@ -59,8 +59,8 @@ def transimpedance():
     save(figure, "plot_transimpedance.png")
 
 
-def eye():
-    wave = table(RUN / "eye" / "slow_cold" / "pattern.dat")
+def folded_eye(path, title, name):
+    wave = table(path)
     time, value = wave["time"], wave["vdiff"]
     figure, axes = plt.subplots(figsize=SIZE)
     start = prbs.START + prbs.PERIOD * prbs.UI
@@ -69,9 +69,14 @@ def eye():
         axes.plot((time[window] - first) * 1e12, value[window] * 1e3, color="tab:blue", alpha=0.15, linewidth=0.8)
     axes.set_xlabel("time (ps)")
     axes.set_ylabel("OUTP - OUTN (mV)")
-    axes.set_title("eye at slow_cold, 40 uA peak-to-peak on 100 uA")
+    axes.set_title(title)
     axes.grid(True, alpha=0.3)
-    save(figure, "plot_eye_slow_cold.png")
+    save(figure, name)
+
+
+def eye():
+    folded_eye(RUN / "eye" / "slow_cold" / "pattern.dat", "eye at slow_cold, 40 uA peak-to-peak on 100 uA",
+               "plot_eye_slow_cold.png")
 
 
 def loop():
@@ -183,18 +188,8 @@ def channel_transimpedance():
 
 
 def channel_eye():
-    wave = table(CHANNEL / "channel_eye" / "slow_cold" / "pattern.dat")
-    time, value = wave["time"], wave["vdiff"]
-    figure, axes = plt.subplots(figsize=SIZE)
-    start = prbs.START + prbs.PERIOD * prbs.UI
-    for first in np.arange(start, time[-1] - 2 * prbs.UI, prbs.UI):
-        window = (time >= first) & (time <= first + 2 * prbs.UI)
-        axes.plot((time[window] - first) * 1e12, value[window] * 1e3, color="tab:blue", alpha=0.15, linewidth=0.8)
-    axes.set_xlabel("time (ps)")
-    axes.set_ylabel("OUTP - OUTN (mV)")
-    axes.set_title("eye at the sampler, slow_cold, 40 uA peak-to-peak on 100 uA")
-    axes.grid(True, alpha=0.3)
-    save(figure, "plot_channel_eye_slow_cold.png")
+    folded_eye(CHANNEL / "channel_eye" / "slow_cold" / "pattern.dat",
+               "eye at the sampler, slow_cold, 40 uA peak-to-peak on 100 uA", "plot_channel_eye_slow_cold.png")
 
 
 if __name__ == "__main__":

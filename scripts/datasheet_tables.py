@@ -205,25 +205,30 @@ def input_range(run):
     return table(["Corner", "errors at 400 uA", "eye at 400 uA (mV)", "errors at 200 uA", "eye at 200 uA (mV)"], rows)
 
 
+def budget_table(folders, largest):
+    """The error budget of each corner's budget.txt at its own offset and at the largest mismatch offset."""
+    rows = []
+    for corner, folder in folders:
+        try:
+            noise_uv, zt_ohm, eye_mv, offset_mv = budget.inputs(str(folder / corner / "budget.txt"))
+            own = budget.evaluate(noise_uv, zt_ohm, eye_mv, offset_mv)
+            worst = budget.evaluate(noise_uv, zt_ohm, eye_mv, abs(largest))
+        except budget.BudgetError as error:
+            raise TableError(str(error)) from error
+        rows.append([corner, f"{noise_uv:.0f}", f"{zt_ohm:.0f}", f"{own['isi']:.3f}", f"{offset_mv:.3f}",
+                     f"{own['sensitivity_dbm']:.2f}", f"{worst['sensitivity_dbm']:.2f}"])
+    header = ["Corner", "output noise (uV rms)", "Zt0 (Ohm)", "ISI", "own offset (mV)",
+              "at own offset (dBm)", f"at {abs(largest):.2f} mV (dBm)"]
+    return table(header, rows)
+
+
 def sensitivity(run, values):
     largest = max((value for (row, corner), (value, sample) in values.items() if row == "offset_mismatch"),
                   key=abs, default=None)
     if largest is None:
         raise TableError("no mismatch offsets in the run")
-    rows = []
-    for corner in CORNERS:
-        path = run / "frontend" / "spec" / "budget" / corner / "budget.txt"
-        try:
-            noise_uv, zt_ohm, eye_mv, offset_mv = budget.inputs(str(path))
-            own = budget.evaluate(noise_uv, zt_ohm, eye_mv, offset_mv)
-            worst = budget.evaluate(noise_uv, zt_ohm, eye_mv, abs(largest))
-        except budget.BudgetError as error:
-            raise TableError(str(error)) from error
-        rows.append([corner, f"{noise_uv:.0f}", f"{zt_ohm:.0f}", f"{own['isi']:.3f}", f"{offset_mv:.2f}",
-                     f"{own['sensitivity_dbm']:.2f}", f"{worst['sensitivity_dbm']:.2f}"])
-    header = ["Corner", "output noise (uV rms)", "Zt0 (Ohm)", "ISI", "own offset (mV)",
-              "at own offset (dBm)", f"at {abs(largest):.2f} mV (dBm)"]
-    return table(header, rows), abs(largest)
+    folder = run / "frontend" / "spec" / "budget"
+    return budget_table([(corner, folder) for corner in CORNERS], largest), abs(largest)
 
 
 def model(run):
@@ -371,25 +376,12 @@ def channel_fit(run):
 
 
 def channel_sensitivity(run):
-    values = channel_values(run)
-    samples = values.get(("channel_offset_mismatch", "slow_cold"))
+    samples = channel_values(run).get(("channel_offset_mismatch", "slow_cold"))
     if not samples:
         raise TableError("no channel mismatch offsets in the run")
     largest = max(samples, key=abs)
-    rows = []
-    for corner in CHANNEL_CORNERS:
-        path = run / "channel" / "spec" / "channel_budget" / corner / "budget.txt"
-        try:
-            noise_uv, zt_ohm, eye_mv, offset_mv = budget.inputs(str(path))
-            own = budget.evaluate(noise_uv, zt_ohm, eye_mv, offset_mv)
-            worst = budget.evaluate(noise_uv, zt_ohm, eye_mv, abs(largest))
-        except budget.BudgetError as error:
-            raise TableError(str(error)) from error
-        rows.append([corner, f"{noise_uv:.0f}", f"{zt_ohm:.0f}", f"{own['isi']:.3f}", f"{offset_mv:.3f}",
-                     f"{own['sensitivity_dbm']:.2f}", f"{worst['sensitivity_dbm']:.2f}"])
-    header = ["Corner", "output noise (uV rms)", "Zt0 (Ohm)", "ISI", "own offset (mV)",
-              "at own offset (dBm)", f"at {abs(largest):.2f} mV (dBm)"]
-    return table(header, rows), abs(largest)
+    folder = run / "channel" / "spec" / "channel_budget"
+    return budget_table([(corner, folder) for corner in CHANNEL_CORNERS], largest), abs(largest)
 
 
 def channel_cells(run):

@@ -12,7 +12,8 @@ from kimtia import model_fit
 
 CASES = "tests/cases"
 PARAMETERS = {"vcm": 0.7, "idd": 3e-3, "cvdd": 100e-12, "tau_start": 2e-6, "rbias": 16e3,
-              "ldo_dc": 2e-3, "ldo_fz": 20e3, "ldo_f0": 8e6, "ldo_q": 0.4, "fe_gain": 0.25, "fe_fc": 50e6}
+              "ldo_dc": 2e-3, "ldo_fz": 20e3, "ldo_f0": 8e6, "ldo_q": 0.4, "fe_gain": 0.25, "fe_fc": 50e6,
+              "stage_gain": 2.5, "stage_f0": 4e9, "stage_q": 0.7, "fcouple": 40e3, "ftrim": 20e3}
 ENABLE_AT = 10e-6
 
 
@@ -29,13 +30,16 @@ def folder(tmp_path_factory):
 
 
 def rejection(frequency):
-    """VDDH to OUTP minus OUTN: the ldo's ripple on VDD, then the front end's high-pass."""
+    """VDDH to OUTP minus OUTN: the ldo's ripple on VDD, the front end's high-pass, then the gain stage."""
     s = 2j * np.pi * frequency
     wz = 2 * math.pi * PARAMETERS["ldo_fz"]
     wl = 2 * math.pi * PARAMETERS["ldo_f0"]
     wf = 2 * math.pi * PARAMETERS["fe_fc"]
+    ws = 2 * math.pi * PARAMETERS["stage_f0"]
     ldo = PARAMETERS["ldo_dc"] * (1 + s / wz) / (1 + s / (PARAMETERS["ldo_q"] * wl) + (s / wl) ** 2)
-    return ldo * PARAMETERS["fe_gain"] * s / (s + wf)
+    highpass = s / (s + 2 * math.pi * PARAMETERS["fcouple"]) * s / (s + 2 * math.pi * PARAMETERS["ftrim"])
+    stage = PARAMETERS["stage_gain"] * highpass / (1 + s / (PARAMETERS["stage_q"] * ws) + (s / ws) ** 2)
+    return ldo * PARAMETERS["fe_gain"] * s / (s + wf) * stage
 
 
 def test_enabled_operating_point(folder):

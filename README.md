@@ -216,7 +216,7 @@ three views.
 | Verilog-A model | `model/frontend.va` | compiled by `make model` | module kimtia_frontend, the behaviour between IN, OUTP, OUTN and VSS |
 | LEF abstract | `build/lef/channel.lef` | `make views`, not committed | macro channel, built the same way |
 | Verilog stub | `views/channel.v` | hand-written | module channel with the ports of `.subckt channel` |
-| Verilog-A model | `model/channel.va` | compiled by `make model` | module kimtia_channel: the front end's model behind the LDO's supply path, the soft start, and outputs at 0 V with no supply current while EN is low |
+| Verilog-A model | `model/channel.va` | compiled by `make model` | module kimtia_channel: the front end's model, then the gain stage's gain, pole pair and two high-pass corners, behind the LDO's supply path, with the soft start and outputs at 0 V with no supply current while EN is low |
 
 `layout/lef.py` reads the port labels on the pin and text purposes of each
 metal in the top cell and the pin shapes under them, and takes the directions
@@ -260,7 +260,7 @@ export PATH=$PWD/build/venv/bin:$PATH
 | `make extracted` | extracts the front end and the channel with Magic (`signoff extract extraction/CELL.toml CELL`) and joins their parallel fingers into `build/extracted/CELL_joined.spice` |
 | `make layout-png` | regenerates the layout pictures `doc/layout_CELL.png` |
 | `make model` | compiles `model/frontend.va` and `model/channel.va` into `build/model/` with OpenVAF |
-| `make wander` | 2^18 bits of PRBS31 through the model at every corner, written to `doc/wander.rst` |
+| `make wander` | 2^18 bits of PRBS31 through the front end's model and through the channel's at every corner, written to `doc/wander.rst` and `doc/wander_channel.rst` |
 | `make crossed` | the block testbenches at the 25 corners of `corners/crossed.toml`, the offset with 30 mismatch seeds, written to `doc/crossed.rst` (outside CI, about 35 minutes on 8 cores) |
 | `make plots` | the datasheet's curves `doc/plot_*.png`, from the run folders of `signoff run signoff/frontend.toml`, `signoff run signoff/channel.toml` and `make supply-before` |
 | `make supply-before` | the `psrr` testbench at every corner on commit 4f9b032, before the local supplies, in `build/before` (for the supply plot) |
@@ -312,9 +312,16 @@ own, so the VDDH current is the channel's alone.
 | `ldo_psrr` | AC on VDDH at a 100 uA mean, 1 kHz to 10 GHz | ldo_gain_max_db (1 to 100 kHz), ldo_gain_10mhz_db, channel_gain_max_db |
 | `channel_eye`, `channel_function` | the `eye` and `function` testbenches through the channel | eye_mv, errors, power_mw (from VDDH) |
 | `channel_noise` | .noise at 200 uA through the channel and through the same front end on a noiseless supply at the channel's VDD | in_rms_ua, frontend_in_rms_ua, noise_ratio |
-| `enable` | EN rising at 1 us from VDD at 0 and the pass gate at VDDH, at 0 and 200 uA, with the LDO alone and no load beside it | vdd_error_pct, vdd_peak_v, offset_mv, noload_error_pct, noload_peak_v |
+| `enable` | EN rising at 1 us from VDD at 0 and the pass gate at VDDH, at 0 and 200 uA, with the LDO alone and no load beside it, then EN tied to VDDH with VDDH ramped from 0 in 1 us and in 10 us at 0 and 200 uA | vdd_error_pct, vdd_peak_v, offset_mv (both cases), tied_peak_v, tied_offset_mv, noload_error_pct, noload_peak_v |
 | `ldo_power` | EN low on the channel, EN high on the LDO alone with no load, after 200 us | powerdown_ua, powerdown_vdd_mv, quiescent_ua |
 | `channel_model` | the compiled `model/channel.va` beside the channel: AC on VDDH and EN rising (no row) | rejection_error_db, enable_cm_error_mv, currents with EN low and high |
+| `channel_ac` | AC at means of 0, 100 and 200 uA through the channel | zt_dbohm (100 MHz), bw_ghz, hp_khz (all three high-pass corners together), peaking_db |
+| `channel_offset` | operating points from 0 to 200 uA in 25 uA steps (also 30 mismatch samples at slow_cold) | offset_mv, out_cm_mv_0u, out_cm_mv_200u |
+| `channel_overload` | PRBS7 at full extinction, 0 to 400 uA on a 200 uA mean | errors, eye_400u_mv |
+| `gmzt_margin` | return ratio of the gain stage's offset loop through a probe between its integrator and the injection pair, at 0, 100 and 200 uA, on `channel_stage_open` | pm_deg, crossover_khz |
+| `gmzt_power` | operating point of the gain stage's cells alone on 1.15 V, driven by the front end on a supply of its own | power_mw, stage_ma |
+| `channel_budget` | command testbench: the `channel_noise`, `channel_eye` and `channel_offset` decks at one corner, into the error budget | sensitivity_dbm, noise_uv, zt_ohm, eye_mv, isi, offset_mv |
+| `channel_fit` | command testbench: block runs of the front end and the gain stage on 1.15 V at a 100 uA mean (`channel_model_blocks`, `channel_model_coupling`), the fit of the channel's model, and the compiled model beside the channel in AC | bw_error_pct, zt0_dbohm, stage_gain_db, stage_f0_ghz, stage_q, couple_khz, trim_khz, corner_sum_khz |
 
 The eye measurement (`kimtia/eye.py`) folds the differential output at one
 unit interval, picks the sampling phase with the widest opening and counts
@@ -334,8 +341,8 @@ another offset.
 ## Documents
 
 - `doc/datasheet.rst`: the reference manual, with `doc/results.rst` (tables of the last recorded run) and the plots `doc/plot_*.png`.
-- `doc/wander.rst`: the baseline-wander record of the model.
-- `doc/design_review.rst`: the findings of the design review (B2 to B5 for the channel) and what covers each, and the planted faults.
+- `doc/wander.rst` and `doc/wander_channel.rst`: the baseline-wander records of the front end's model and of the channel's.
+- `doc/design_review.rst`: the findings of the design review (B2 to B5, P1, G1 and G3 for the channel) and what covers each, and the planted faults.
 - `doc/failures.rst`: design failures met while sizing, with cause and fix.
 - `doc/sink_range.rst`: sink gate voltage against the OTA output range at the four locked corners.
 - `doc/crossed.rst`: the block testbenches at the crossed corners, with the sink margins there, written by `scripts/crossed_table.py` through `make crossed`.
