@@ -3,7 +3,7 @@
 * inverters
 * The ratio is that of the transconductors, so both sit at vm and no dc current flows
 * through the feedback.
-xinvpp OUTP INP VDD VDD sg13_lv_pmos w=28u l=0.13u ng=7  ; 0.46 ma at typical; half the size loses 0.1 ghz to the loop's drains and routes
+xinvpp OUTP INP VDD VDD sg13_lv_pmos w=28u l=0.13u ng=7  ; 0.46 ma at typical; five fingers lose 0.1 ghz to the loop's drains and routes
 xinvpn OUTP INP VSS VSS sg13_lv_nmos w=21u l=0.3u ng=7
 xinvnp OUTN INN VDD VDD sg13_lv_pmos w=28u l=0.13u ng=7
 xinvnn OUTN INN VSS VSS sg13_lv_nmos w=21u l=0.3u ng=7

@@ -317,10 +317,13 @@ Channel
 -------
 
 The channel is the front end behind a low-dropout regulator (LDO) of its
-own, drawn as the cell channel. The LDO makes the front end's 1.15 V VDD from
-VDDH, isolates it from the rail and from neighbouring channels, and powers
-the channel down when EN is low. The front end is unchanged and keeps its own
-rows and corners on a direct supply. The channel's rows are the project's
+own, followed by a gm-ZT gain stage with an offset loop of its own, drawn as
+the cell channel. The LDO makes the 1.15 V VDD of the front end and the stage
+from VDDH, isolates it from the rail and from neighbouring channels, and
+powers the channel down when EN is low. The gain stage gives the sampler 6.6
+to 11.9 dB more than the front end alone and holds the channel's output
+offset under 1 mV. The front end is unchanged and keeps its own rows and
+corners on a direct supply. The channel's rows are the project's
 own and are judged in ``signoff/channel.toml`` at corners of its own, on the
 channel extracted as one cell with its routes.
 
@@ -333,9 +336,11 @@ channel extracted as one cell with its routes.
            |     |             |   +--fb----+  |
           VDD ---+-------------+------------[ldo_divider]<-- VREF, enb
            |                                   vreff
-        [ldo_decap]
+        [ldo_decap]   [ldo_hold]: pass gate and VREFF held until VDDH is up
            |
-        [frontend] -- IN, IBIAS, OUTP, OUTN
+        [frontend]--fe_outp, fe_outn--[gmzt_gm]--[gmzt_zt]--+-- OUTP, OUTN
+           ^ IN, IBIAS                           ^ inj      |
+                                             [gmzt_loop]<---+
 
 .. list-table::
    :header-rows: 1
@@ -363,27 +368,107 @@ channel extracted as one cell with its routes.
        discharge when EN is low
      - 23 equal rppd units interleaved about a common centre (FB = 12/23 of
        VDD), 600 kOhm of rhigh and 4 pF, NMOS switch
+   * - ldo_hold
+     - power-on hold: keeps the pass gate at VDDH and the VREF filter empty
+       until VDDH is up, with EN high or tied to VDDH
+     - PMOS diode over 1.6 MOhm of rhigh, short NMOS on its 7/10 tap,
+       inverter, pull-up and discharge switch
+   * - gmzt_gm
+     - AC coupling of the front end's outputs and the transconductor, biased
+       at the stage's VM
+     - 2 pF cap_cmim couplers stacked over the devices, 1.5 MOhm of rhigh a
+       side from a shorted one-finger inverter, inverters of 24 um and 18 um
+       in six fingers a side
+   * - gmzt_zt
+     - transimpedance, one shunt-feedback inverter a side, loaded by the
+       sampler
+     - inverters of 28 um and 21 um in seven fingers, rppd feedback of
+       0.69 kOhm
+   * - gmzt_loop
+     - the stage's offset loop: low-pass of OUTP and OUTN, transconductor
+       and integrator, and a pair that steers a correction current into the
+       transimpedance inputs
+     - 0.28 MOhm and 0.5 pF a side, PMOS pair of 16 um by 4 um in common
+       centroid on 0.25 uA, 3.7 pF integrator, PMOS pair of 24 um by 0.5 um
+       on a 64 uA tail mirrored from IBIAS
 
 The dominant pole of the loop is at the pass gate, with its capacitor to
 VDDH, so the pass device's source-gate voltage holds against VDDH and it
-shows its ro, not 1/gm, to the supply. The compensation is sized with the
-front end as the lightest load (2.0 mA at slow_cold), which puts the
+shows its ro, not 1/gm, to the supply. The compensation was sized with the
+front end alone as the lightest load (2.0 mA at slow_cold), which put the
 crossover at 2.2 to 3.3 MHz, under the output pole of the decoupling against
-the front end's supply impedance, with at least 73.6 deg of phase margin.
+the front end's supply impedance. With the gain stage beside the front end
+the load is heavier and the output pole moves up, away from the crossover,
+which now lies at 1.6 to 2.6 MHz with at least 81.5 deg of phase margin
+(``ldo_loop`` testbench).
 The amplifier draws 8 uA and the divider 19 uA. At fast_hot the
 decoupling's gate oxide leaks about 20 uA more (an operating point of
 the ldo_decap schematic alone at 1.176 V, fast_hot, run while sizing and not
-kept), so the LDO's own current runs from 26 to 49 uA
+kept), so the LDO's own current runs from 26 to 50 uA
 over the corners.
 
 With EN low the pass gate is pulled to VDDH, the amplifier's tail opens, the
 VREF filter's capacitor is discharged and VDD is pulled to VSS, which only
-sinks the pass device's leakage. The channel then draws under 1 uA from
-VDDH. IBIAS keeps flowing into the front end's bias diode while EN is low,
+sinks the pass device's leakage. The channel then draws under 2 uA from
+VDDH, most of it the power-on hold's string. IBIAS keeps flowing into the front end's bias diode while EN is low,
 and VREF is loaded by about 1 uA (0.6 V over the filter's 600 kOhm, by
 hand) through the filter's resistor into its
 discharge switch. At EN rising the filter recharges with a time constant
 near 2.5 us and VDD rises with it, so VDD never overshoots.
+
+EN may also be tied to VDDH. The EN inverter then switches at a few hundred
+mV of VDDH, before the amplifier can hold the pass gate, so ``ldo_hold``
+keeps the pass gate at VDDH and the VREF filter discharged until VDDH passes
+a PMOS diode drop plus 10/7 of an NMOS threshold (0.6 to 1.2 V over the
+corners), and the soft start runs from there. A MOS gate capacitor from the
+hold node to VDDH keeps the hold asserted on a fast ramp. The hold draws
+about 1.2 uA from VDDH at fast_hot, also while EN is low.
+
+Gain stage
+~~~~~~~~~~
+
+The front end's outputs sit at 0.56 V (fast_hot) to 0.87 V (slow_cold) of
+common mode in the channel, where an inverter at 1.15 V switches near 0.5 V,
+so the stage is AC coupled. Each output drives a 2 pF cap_cmim coupler to
+the gate of a transconductor inverter, biased through 1.5 MOhm of rhigh from
+a shorted inverter of the same ratio. The transconductors drive the inputs of
+two shunt-feedback inverters of the same ratio (``gmzt_zt``), which sit at
+the same VM, so no DC current flows between the two and the outputs sit at
+VM (0.50 to 0.51 V at a 100 uA mean, ``channel_fit`` testbench). Both halves
+are inverting, so OUTP minus OUTN rises with the photocurrent. The couplers
+block the front end's own offset, and the stage's offset loop senses the
+channel's outputs through a 1 MHz low-pass, integrates their difference on
+3.7 pF and steers up to 64 uA between the two transimpedance inputs. It
+closes through the steering pair and the feedback resistors only, with one
+integrator and the low-pass pole, so it is first order with 90 deg of
+margin, and the couplers stay outside it. The residual offset is the
+loop's own transconductor's, under 1 mV over 30 mismatch samples.
+
+The stage gives 6.6 dB at slow_cold, 9.8 dB at typical and 11.9 dB at
+fast_cold (``channel_fit`` testbench) for 2.1 mW at typical. More gain is
+not taken, because the stage also amplifies the differential ripple that the
+front end's S2D puts out when VDD moves, and above the LDO's crossover VDD
+carries VDDH's ripple only 7 to 18 dB down (`Channel supply rejection`_).
+The first drawn stage, with eight transconductor fingers and 0.78 kOhm of
+feedback, gave 75.5 dBOhm at slow_cold and failed channel_rejection at
+fast_cold (``doc/failures.rst``).
+
+Three high-pass corners stand in series: the front end's loop, the couplers
+and the stage's loop. At typical they are 85, 53 and 17 kHz, and at
+fast_cold 107, 73 and 24 kHz (``channel_fit`` testbench), which the
+``channel_ac`` testbench measures as one corner of 169 kHz at fast_cold
+against the 200 kHz row. A run of equal bits droops by 2 pi times their sum
+times its length, 1.6 % over PRBS31's 31 bits at fast_cold.
+
+.. image:: plot_channel_transimpedance.png
+
+The eye at the sampler for 40 uA peak-to-peak on a 100 uA mean is 136 mV at
+slow_cold and up to 242 mV at fast_cold, against the 75 mV of channel_eye.
+At full extinction, 0 to 400 uA on a 200 uA mean, the transconductors clip
+and the couplers recentre the balanced data, with no decision error at any
+corner (channel_overload).
+
+.. image:: plot_channel_eye_slow_cold.png
 
 Channel ports
 ~~~~~~~~~~~~~
@@ -453,11 +538,12 @@ Channel supply rejection
 
 The LDO's loop holds VDDH off VDD below its crossover, and above it the pass
 device's ro works against the decoupling and the front end's supply
-impedance. The gain from VDDH to VDD is at most -30 dB from 1 kHz to 100 kHz
-(ldo_rejection) and rises to about -10 dB near 10 MHz. The gain from VDDH
-to OUTP minus OUTN is the product of that and the front end's own supply
-gain, and stays at or below -34.3 dB from 1 kHz to 10 GHz
-at every corner (channel_rejection, at most -20 dB), both at a 100 uA mean
+impedance. The gain from VDDH to VDD is at most -30.6 dB from 1 kHz to
+100 kHz (ldo_rejection, at most -30 dB) and rises to about -7.5 dB near
+10 MHz. The gain from VDDH to OUTP minus OUTN is the product of that, the
+front end's own supply gain and the gain stage's gain, and stays at or below
+-21.4 dB from 1 kHz to 10 GHz at every corner, worst at fast_cold near
+60 MHz (channel_rejection, at most -20 dB), both at a 100 uA mean
 (``ldo_psrr`` testbench, see `Channel rejection by corner`_).
 
 .. image:: plot_channel_supply.png
@@ -469,9 +555,12 @@ The ``enable`` testbench starts with EN low, VDD at 0 and the pass gate at
 VDDH, and raises EN at 1 us with the front end at 0 and at 200 uA, and with
 the LDO alone and no load. VDD is within 0.50 % of its final value
 20 us after EN (slow_cold), never exceeds its final value, and the
-differential output is within 3.63 mV of zero from 100 us after EN
-at every corner (`Channel rows`_). With EN low the channel draws
-0.76 uA from VDDH at fast_hot, with VDD at 0.23 mV.
+differential output is within 0.14 mV of zero from 100 us after EN
+at every corner (`Channel rows`_). The same testbench then ties EN to VDDH
+and ramps VDDH from 0 in 1 us and in 10 us, at 0 and 200 uA, with VREF and
+IBIAS present from the start. VDD peaks at its final value, at most
+1.151 V, in every one of these runs (`Power-up with EN tied high`_). With EN
+low the channel draws 1.98 uA from VDDH at fast_hot, with VDD at 0.23 mV.
 
 .. image:: plot_channel_enable.png
 
@@ -480,14 +569,28 @@ Channel noise
 
 The ``channel_noise`` testbench runs ``.noise`` at a 200 uA mean through the
 channel and through the same front end on a noiseless supply set to the
-channel's VDD, at slow_hot. The LDO adds 0.2 % to the input noise,
-against the 10 % that channel_noise allows.
+channel's VDD, at slow_hot, each referred to the input by its own
+transimpedance at 100 MHz. The channel's input noise is 0.998 times the
+front end's own, against the 1.1 that channel_noise allows: the LDO and the
+stage add noise, and the stage's roll-off above 2 GHz takes out about as
+much of the front end's own.
+
+Channel sensitivity
+~~~~~~~~~~~~~~~~~~~
+
+The ``channel_budget`` testbench runs the ``channel_noise``, ``channel_eye``
+and ``channel_offset`` decks at each corner into the error budget of the
+front end. The channel reaches -22.0 dBm OMA at fast_hot and -22.8 dBm at
+slow_cold, at each corner's own offset and at the largest offset of the 30
+mismatch samples alike, because the stage's loop holds the offset under
+1 mV (`Channel sensitivity by corner`_).
 
 Channel layout and views
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 The channel is drawn as the cell channel by ``layout/channel.py``, which
-places the drawn front end and the four LDO cells from their own GDS. The
+places the drawn front end, the five LDO cells and the three cells of the
+gain stage from their own GDS. The
 LDO sits in a row 10 um above the front end: the decoupling at the left, the
 pass device right of it with its VDD strip facing the decoupling's VDD
 column, then the amplifier and the divider. The small signals run in the
@@ -496,14 +599,23 @@ plate on a TopMetal1 strip 5 um wide, straight down to the front end's own
 TopMetal1 strap that feeds its supply filter units, and also reaches the
 front end's VDD lane at its top edge. The front end's VSS lane is extended
 up into the decoupling's VSS column. VDDH enters at the top edge on the pass
-device's VDDH strip, VREF and EN at the right edge, and IN, IBIAS, VSS,
-OUTP and OUTN are the front end's own pins. The cell is 242.8 um by
+device's VDDH strip, VREF and EN at the right edge, and IN, IBIAS and VSS
+are the front end's own pins. The power-on hold sits above the pass device.
+The transconductor and the transimpedance cell fill the bay right of the
+front end's supply filters, the transimpedance cell at the bottom edge,
+where its output pins are the channel's OUTP and OUTN. The front end's
+outputs reach the couplers on Metal2 between the supply filter units. The
+stage's offset loop sits above the LDO's amplifier, mirrored so that its
+sense and VDD pins face a bus of Metal4 lines that runs down over the front
+end's integrator capacitors to the stage. VDD reaches the stage on a
+TopMetal1 bar from the channel's VDD strip, and VSS from the rail of the
+front end's transconductor above it. The cell is still 242.8 um by
 298.96 um (72,590 um2), and every cell of ``signoff/channel.toml`` passes
 the kit's DRC and matches its schematic in LVS. The testbenches simulate the
 channel from Magic's extraction with its parallel fingers joined into one
 instance each (``make extracted``), which ``signoff/channel.toml`` names as
 the channel's own extraction, because ngspice's time grows with the number of
-transistor instances; the eye at typical is 64.883 mV on both netlists.
+transistor instances; the eye at typical was 64.883 mV on both netlists on commit 80ffd83, before the gain stage.
 
 .. image:: layout_channel.png
 
@@ -512,17 +624,29 @@ views`` like the front end's, and signoff's lef check reads it in
 ``signoff/channel.toml``. The Verilog stub ``views/channel.v`` declares
 module channel with the ports in the order VDDH, VSS, VREF, EN, IN, IBIAS,
 OUTP, OUTN. The Verilog-A model ``model/channel.va`` holds the front end's
-model behind a supply path: the LDO's ripple on VDD,
-ldo_dc (1 + s/wz) / (1 + s/(q wl) + s^2/wl^2), times the front end's own
-high-pass fe_gain s/(s + wf), with a soft start of tau_start on EN rising and
-outputs at 0 V and no supply current with EN low. Its parameters were fitted
-by hand to the channel at typical, and the ``channel_model`` testbench
-compares it with the extracted channel there (see `Channel model against the
-extracted channel`_). It leaves out the front end's offset-loop transient at
-start-up and the dependence of the rejection on corner.
+model followed by the gain stage, stage_gain s/(s + wc) s/(s + wt) /
+(1 + s/(stage_q ws) + s^2/ws^2), so it carries the three high-pass corners
+of the channel. A supply path feeds the LDO's ripple on VDD,
+ldo_dc (1 + s/wz) / (1 + s/(q wl) + s^2/wl^2), through the front end's own
+high-pass fe_gain s/(s + wf) into the stage. A soft start of tau_start
+follows EN, and with EN low the outputs are at 0 V and no supply current
+flows. The ``channel_fit`` testbench fits the signal path at a corner from
+block runs of the front end and the stage on 1.15 V: the front end's pole
+pair and corner from its own outputs, the stage's gain and pole pair from
+the ratio of the channel's outputs to the front end's, the couplers' corner
+with the stage's loop held at its operating point, and the loop's corner
+from the closed stage. At typical the compiled model's bandwidth is within
+4.7 % of the extracted channel's (channel_model_agreement, at most 15 %, see
+`Channel model parameters`_). The supply path's parameters were fitted by
+hand to the channel at typical, and the ``channel_model`` testbench compares
+it with the extracted channel there (see `Channel model against the
+extracted channel`_). It leaves out the offset loops' transients at start-up
+and the dependence of the rejection on corner.
 
 .. include:: results.rst
 
 .. include:: wander.rst
+
+.. include:: wander_channel.rst
 
 .. include:: crossed.rst

@@ -300,7 +300,7 @@ gain stage was checked by hand calculation (G1 and G3).
        run. It adds about 1.2 uA to the power-down current at fast_hot.
      - The rows enable_peak and enable_offset of ``signoff/channel.toml``
        also hold the tied-EN power-up with 1 us and 10 us ramps at 0 and
-       200 uA at every corner (``enable`` testbench, commit RUNCOMMIT).
+       200 uA at every corner (``enable`` testbench, commit 32d0eb2).
    * - G1
      - The plan's 10 dB from one gm-ZT stage took ZT = RF A/(1 + A) with the
        inverter's open gain. RF and the sampler load the ZT inverter and the
@@ -309,12 +309,13 @@ gain stage was checked by hand calculation (G1 and G3).
        would reach 66 to 68 dBOhm against 70.
      - serious
      - The stage is budgeted at 7 dB with a row of 67 dBOhm and 70 as the
-       goal. The drawn stage gives 6.8 dB at slow_cold and is held there,
+       goal. The drawn stage gives 6.6 dB at slow_cold (9.8 dB at typical and
+       11.9 dB at fast_cold) and is held there,
        because more gain also lifts the front end's own supply ripple past
        the channel_rejection row (``doc/failures.rst``).
      - The rows channel_transimpedance, channel_bandwidth and channel_eye
        and their goals at every corner (``channel_ac`` and ``channel_eye``
-       testbenches, commit RUNCOMMIT).
+       testbenches, commit 32d0eb2).
    * - G3
      - The channel's model had two high-pass corners where the circuit has
        three in series (the front end's loop, the couplers and the stage's
@@ -327,7 +328,7 @@ gain stage was checked by hand calculation (G1 and G3).
        closed stage. ``doc/wander_channel.rst`` gives their sum and the
        31-bit droop at every corner.
      - The ``channel_fit`` testbench and the row channel_model_agreement at
-       typical (commit RUNCOMMIT), ``tests/test_channel_model_bench.py``, and
+       typical (commit 32d0eb2), ``tests/test_channel_model_bench.py``, and
        ``make wander``.
 
 Planted faults
@@ -388,7 +389,7 @@ project, with first lines that say it is a deliberate test bug.
        drawn bus alike, so LVS still matches and the loop has positive
        feedback.
      - The channel_offset row in the faults check of ``signoff run
-       signoff/channel.toml`` (commit RUNCOMMIT), with FAULTFIGURE over the
+       signoff/channel.toml`` (commit 32d0eb2), with 31.4 to 33.3 mV over the
        five corners against 15 mV.
 
 A slip that only the extracted bandwidth would see was tried first and

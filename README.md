@@ -10,8 +10,8 @@ never reaches the output as offset. The TIA and the replica run from local
 supplies filtered from VDD, and the two low-pass capacitors return part of
 their charge to them, so supply noise does not reach the output as a
 differential signal. The channel is the front end behind a low-dropout
-regulator of its own, with a power-down, drawn as one cell (see
-[Channel](#channel)).
+regulator of its own, with a power-down, followed by a gm-ZT gain stage with
+an offset loop of its own, drawn as one cell (see [Channel](#channel)).
 
 ```
                     VDD --[supply_filter x2]-- vlocal (tia, avg lowpass)
@@ -51,60 +51,87 @@ its top-level routes. The reference manual is `doc/datasheet.rst`.
 ## Channel
 
 The channel is the front end behind a low-dropout regulator (LDO) of its
-own, drawn as one cell. The LDO makes the front end's VDD of 1.15 V from
-VDDH, keeps the rail's noise and the neighbouring channels off it, and powers
-the channel down. An NMOS-input error amplifier (`ldo_amp`) compares the
-filtered VREF with 12/23 of VDD and drives the gate of a 1,000 um PMOS pass
-device (`ldo_pass`), whose 2 pF compensation capacitor goes to VDDH, so the
-dominant pole sits at the pass gate. `ldo_decap` holds about 120 pF on VDD,
-and `ldo_divider` holds the divider, the VREF filter that is also the soft
-start, and its discharge. With EN low the pass gate is pulled to VDDH, the
-amplifier's tail opens, the VREF filter is emptied and VDD is pulled to VSS.
-The front end is unchanged and keeps its own rows on a direct supply.
+own, followed by a gm-ZT gain stage, drawn as one cell. The LDO makes the
+VDD of 1.15 V from VDDH, keeps the rail's noise and the neighbouring
+channels off it, and powers the channel down. An NMOS-input error amplifier
+(`ldo_amp`) compares the filtered VREF with 12/23 of VDD and drives the gate
+of a 1,000 um PMOS pass device (`ldo_pass`), whose 2 pF compensation
+capacitor goes to VDDH, so the dominant pole sits at the pass gate.
+`ldo_decap` holds about 120 pF on VDD, and `ldo_divider` holds the divider,
+the VREF filter that is also the soft start, and its discharge. With EN low
+the pass gate is pulled to VDDH, the amplifier's tail opens, the VREF filter
+is emptied and VDD is pulled to VSS. `ldo_hold` holds the pass gate at VDDH
+and the VREF filter empty until VDDH is up, so EN may be tied to VDDH.
+
+The gain stage is AC coupled, because the front end's outputs sit at 0.56 to
+0.87 V of common mode. `gmzt_gm` couples each output through 2 pF to an
+inverter biased at VM through 1.5 MOhm from a shorted inverter, and
+`gmzt_zt` turns its current back into a voltage with a shunt-feedback
+inverter a side (0.69 kOhm). The couplers block the front end's offset, and
+`gmzt_loop` senses OUTP and OUTN through a low-pass, integrates their
+difference and steers up to 64 uA between the two transimpedance inputs, so
+the channel's output offset is that loop's own, under 1 mV. The stage adds
+6.6 dB at slow_cold to 11.9 dB at fast_cold for 2.1 mW at typical. It is
+held there because it also amplifies the front end's own supply ripple,
+which sets the channel's rejection row. The front end is unchanged and keeps
+its own rows on a direct supply.
 
 | Port | Direction | Condition | Function |
 |---|---|---|---|
 | VDDH | supply | 1.35 to 1.5 V | the only supply, at most the lv devices' 1.5 V |
 | VSS | ground | 0 V | substrate and ground |
 | VREF | input | 0.6 V | reference; VDD is 23/12 of it, and about 1 uA flows in while EN is low |
-| EN | input | VDDH logic level | high runs the channel, low powers it down |
+| EN | input | VDDH logic level | high runs the channel, low powers it down; may be tied to VDDH |
 | IN | input | mean 0 to 200 uA into the pin | photodiode anode |
-| IBIAS | input | 20 uA into the pin | into the front end's bias diode, also while EN is low; the LDO mirrors its gate |
-| OUTP, OUTN | output | 100 fF to VSS each | differential output, at 0 V while EN is low |
+| IBIAS | input | 20 uA into the pin | into the front end's bias diode, also while EN is low; the LDO and the stage's loop mirror its gate |
+| OUTP, OUTN | output | 100 fF to VSS each | differential output of the gain stage, at 0 V while EN is low |
 
 `signoff/channel.toml` judges the channel's own rows at its own corners,
 with VDDH standing for vdd: typical (tt, 27 C, 1.42 V), slow_cold and
 slow_hot (ss, 0 and 100 C, 1.35 V, wcs), fast_cold (ff, 0 C, 1.35 V, bcs,
 the dropout at the highest load) and fast_hot (ff, 100 C, 1.5 V, bcs, the
-leakage and the power). Every row is met (`signoff run` on commit
-80ffd83), on the channel extracted as one cell with its routes:
+leakage and the power). Every row and goal is met (`signoff run` on commit
+32d0eb2), on the channel extracted as one cell with its routes:
 
 | Row | Limit | Worst figure | Corner |
 |---|---|---|---|
-| VDD with the front end as the load, 0 to 200 uA | 1.115 to 1.185 V | 1.1471 to 1.1533 V | fast_hot, slow_hot |
-| the same over 30 mismatch samples | 1.115 to 1.185 V | 1.1479 to 1.1571 V | slow_cold |
-| LDO phase margin, 0 to 200 uA | at least 60 deg | 73.6 deg | slow_cold |
-| VDDH to VDD, 1 to 100 kHz | at most -30 dB | -33.9 dB | slow_hot |
-| VDDH to OUTP minus OUTN, 1 kHz to 10 GHz | at most -20 dB | -34.3 dB | fast_hot |
-| eye, 40 uA peak-to-peak | at least 25 mV | 56.5 mV | fast_hot |
+| transimpedance at 100 MHz, 0 to 200 uA | at least 67 dBOhm (goal 70) | 70.79 dBOhm | slow_cold |
+| bandwidth | at least 1.4 GHz (goal 1.5) | 1.566 GHz | slow_cold |
+| high-pass corner, all three together | at most 200 kHz | 169.3 kHz | fast_cold |
+| eye, 40 uA peak-to-peak | at least 75 mV | 136.3 mV | slow_cold |
 | function | 0 errors | 0 | every corner |
-| input noise over the front end's own at the same VDD | at most 1.1 | 1.002 | slow_hot |
+| errors at full extinction, 0 to 400 uA | 0 errors | 0 | every corner |
+| output offset, 0 to 200 uA | at most 15 mV | 0.052 mV | fast_hot |
+| the same over 30 mismatch samples | at most 15 mV (goal 5) | 1.00 mV | slow_cold |
+| gain stage loop phase margin | at least 60 deg | 90.2 deg | slow_cold |
+| power from VDDH | at most 9 mW at typical | 7.48 mW | typical |
+| gain stage power at 1.15 V | at most 3 mW at typical | 2.09 mW | typical |
+| model bandwidth against the channel | at most 15 % at typical | 4.68 % | typical |
+| sensitivity, stretch | at most -18 dBm | -21.96 dBm | fast_hot |
+| input noise over the front end's own at the same VDD | at most 1.1 | 0.998 | slow_hot |
+| VDD with the channel as the load, 0 to 200 uA | 1.115 to 1.185 V | 1.1414 to 1.1510 V | fast_hot, slow_cold |
+| the same over 30 mismatch samples | 1.115 to 1.185 V | 1.1462 to 1.1594 V | slow_cold |
+| LDO phase margin, 0 to 200 uA | at least 60 deg | 81.5 deg | slow_cold |
+| VDDH to VDD, 1 to 100 kHz | at most -30 dB | -30.6 dB | fast_cold |
+| VDDH to OUTP minus OUTN, 1 kHz to 10 GHz | at most -20 dB | -21.4 dB | fast_cold |
 | VDD 20 us after EN rises, from its final value | at most 1 % | 0.50 % | slow_cold |
-| VDD peak after EN rises | at most 1.32 V | 1.153 V | slow_hot |
-| output offset from 100 us after EN rises | at most 15 mV | 3.63 mV | fast_hot |
-| LDO quiescent current | at most 100 uA | 49.2 uA | fast_hot |
-| VDDH current with EN low | at most 5 uA | 0.76 uA | fast_hot |
+| VDD peak after EN rises, and with EN tied to VDDH on 1 us and 10 us ramps | at most 1.32 V | 1.151 V | slow_cold |
+| output offset from 100 us after EN rises or VDDH ramps | at most 15 mV | 0.14 mV | slow_hot |
+| LDO quiescent current | at most 100 uA | 50.3 uA | fast_hot |
+| VDDH current with EN low | at most 5 uA | 1.98 uA | fast_hot |
 | VDD with EN low | at most 50 mV | 0.23 mV | fast_hot |
 
 The planted fault `ldo_inputs_swapped` (the gates of the amplifier's input
-pair exchanged in the schematic and the drawn cell) fails vdd_regulated.
+pair exchanged in the schematic and the drawn cell) fails vdd_regulated, and
+`stage_sense_swapped` (the stage loop's sense lines exchanged at the top
+level, entered and drawn alike) fails channel_offset with 31.4 to 33.3 mV.
 
 The channel and the front end are simulated from Magic's extraction with
 their parallel fingers joined into one instance each (`make extracted`,
 `scripts/join_fingers.py`), which `signoff/channel.toml`,
 `signoff/frontend.toml` and `signoff/frontend_top.toml` name as their own
 extraction. The joined netlist gives the same figures as one instance a
-finger (the channel's eye of 64.883 mV and the front end's eye of 68.237 mV
+finger (on commit 80ffd83, before the gain stage, the channel's eye of 64.883 mV and the front end's eye of 68.237 mV
 and power of 4.848 mW at typical on both) in about a quarter of the time,
 because ngspice's time grows with the number of transistor instances. The channel's datasheet chapter, its tables and plots
 are in `doc/datasheet.rst` and `doc/results.rst`.
@@ -113,9 +140,10 @@ are in `doc/datasheet.rst` and `doc/results.rst`.
 
 Every row of the specification is met at every corner on the drawn front
 end, extracted as one cell with its top-level routes, and every configuration
-in `signoff/` ends in SIGNOFF PASS (`signoff run` on commit 80ffd83, which
-gave the front end the same figures as commit 47d5b34 before the channel,
-but for the mismatch samples below). Besides
+in `signoff/` ends in SIGNOFF PASS (`signoff run` on commit 32d0eb2, which
+gave the front end the same figures as commit 80ffd83 before the gain stage,
+and as commit 47d5b34 before the channel but for the mismatch samples
+below). Besides
 the four locked corners, `signoff/frontend.toml` runs the crossing
 ss_0c_1v08_bcs (slow transistors at 1.08 V and 0 C with fast poly and MIM),
 where the transimpedance is lowest. The worst corner of each row:
@@ -176,7 +204,8 @@ inputs exchanged at the top level) fails the offset row, both in
 length) fails LVS in `signoff/tia.toml`. `split_cap_to_vss` (the upper
 low-pass capacitor entered and drawn with its bottom plate on VSS) fails the
 supply_rejection row in `signoff/frontend.toml`. `ldo_inputs_swapped` fails the
-vdd_regulated row in `signoff/channel.toml`, with VDD at 1.31 to 1.44 V.
+vdd_regulated row in `signoff/channel.toml`, with VDD at 1.31 to 1.44 V, and
+`stage_sense_swapped` the channel_offset row there, with 31.4 to 33.3 mV.
 
 `signoff/pending` holds two rows. In one, `signoff` cannot say in a run's
 notes that frontend is extracted; the `model` testbench stands in and fails
@@ -197,9 +226,11 @@ schematic's wiring. `signoff/supply_filter.toml` holds the project's own
 supply_rejection row in the same way, because the specification has no row
 for that cell. `signoff/frontend_top.toml` does the same for the whole
 front end, holds the function row on its extraction and hands the LEF to the
-lef check. The four LDO cells and the
-channel, which places the LDO in a row above the front end, are drawn the same
-way (`layout/ldo_*.py`, `layout/channel.py`), and `signoff/channel.toml` runs
+lef check. The five LDO cells, the three cells of the gain stage and the
+channel, which places the LDO in a row above the front end, the stage's
+transconductor and transimpedance cells in the bay right of the front end's
+supply filters and its loop above the LDO's amplifier, are drawn the same way
+(`layout/ldo_*.py`, `layout/gmzt_*.py`, `layout/channel.py`), and `signoff/channel.toml` runs
 DRC, LVS and the extraction of every cell it lists, the channel included, and
 hands the channel's LEF to the lef check. The pictures are
 `doc/layout_CELL.png`.
@@ -230,8 +261,11 @@ obstructions with the GDS. `tests/test_views.py` reads the stub with Yosys and
 compares its ports with the subcircuit in `circuits/frontend.sp`, and the
 same for the channel. `signoff/channel.toml` hands the channel's LEF to the
 lef check. `tests/test_channel_model.py` checks the channel's model against
-its equations, and the `channel_model` testbench compares it with the
-extracted channel at typical (supply gain within 5.7 dB at 1 MHz to 1 GHz).
+its equations. The `channel_fit` testbench fits its signal path from block
+runs of the front end and the gain stage at the corner and compares its
+bandwidth with the extracted channel's (row channel_model_agreement at
+typical), and the `channel_model` testbench compares its supply path and
+soft start with the extracted channel at typical (no row).
 
 ## Set-up
 
