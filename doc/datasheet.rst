@@ -637,11 +637,15 @@ the ratio of the channel's outputs to the front end's, the couplers' corner
 with the stage's loop held at its operating point, and the loop's corner
 from the closed stage. At typical the compiled model's bandwidth is within
 4.7 % of the extracted channel's (channel_model_agreement, at most 15 %, see
-`Channel model parameters`_). The supply path's parameters were fitted by
-hand to the channel at typical, and the ``channel_model`` testbench compares
-it with the extracted channel there (see `Channel model against the
-extracted channel`_). It leaves out the offset loops' transients at start-up
-and the dependence of the rejection on corner.
+`Channel model parameters`_). The parameters' defaults are the fit at
+typical. The LDO's part of the supply path was fitted by hand to the channel
+at typical before the gain stage, and fe_gain again with the stage to its
+rejection at 100 MHz. The ``channel_model`` testbench compares the model with
+the extracted channel there (see `Channel model against the extracted
+channel`_): the supply gain agrees within 9.3 dB from 1 MHz to 1 GHz,
+because the model leaves out how the heavier load reshapes the LDO's ripple
+near 10 MHz and above 1 GHz. It also leaves out the offset loops'
+transients at start-up and the dependence of the rejection on corner.
 
 .. include:: results.rst
 

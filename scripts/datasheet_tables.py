@@ -433,6 +433,7 @@ def drawn(run):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--commit", required=True, help="the commit that the runs were made on")
+    parser.add_argument("--model-commit", help="the commit of the channel_model run, where it differs")
     parser.add_argument("--run", default="build/signoff")
     parser.add_argument("--output", default="doc/results.rst")
     args = parser.parse_args()
@@ -511,7 +512,8 @@ def main():
             channel_enable(run),
             "Channel model against the extracted channel\n-------------------------------------------\n",
             "From the ``channel_model`` testbench at typical\n"
-            "(``signoff sim signoff/channel.toml channel_model --corner typical --samples 0``, same commit).\n"
+            "(``signoff sim signoff/channel.toml channel_model --corner typical --samples 0``, "
+            f"{'on commit ' + args.model_commit if args.model_commit else 'same commit'}).\n"
             "The rejection error is the largest\n"
             "difference at 1 MHz, 10 MHz, 100 MHz and 1 GHz, and the common-mode error the largest\n"
             "from 5 to 50 us after EN rises at 1 us.\n",
