@@ -458,7 +458,10 @@ and the stage's loop. At typical they are 85, 53 and 17 kHz, and at
 fast_cold 107, 73 and 24 kHz (``channel_fit`` testbench), which the
 ``channel_ac`` testbench measures as one corner of 169 kHz at fast_cold
 against the 200 kHz row. A run of equal bits droops by 2 pi times their sum
-times its length, 1.6 % over PRBS31's 31 bits at fast_cold.
+times its length, 1.6 % over PRBS31's 31 bits at fast_cold. Through the
+channel's model, 2^18 bits of PRBS31 move the eye's centre by at most
+11.7 mV (fast_cold) and close the eye from 241 to 226 mV there, with no
+decision error at any corner (`Baseline wander of the channel`_).
 
 .. image:: plot_channel_transimpedance.png
 
@@ -580,10 +583,10 @@ Channel sensitivity
 
 The ``channel_budget`` testbench runs the ``channel_noise``, ``channel_eye``
 and ``channel_offset`` decks at each corner into the error budget of the
-front end. The channel reaches -22.0 dBm OMA at fast_hot and -22.8 dBm at
-slow_cold, at each corner's own offset and at the largest offset of the 30
-mismatch samples alike, because the stage's loop holds the offset under
-1 mV (`Channel sensitivity by corner`_).
+front end. The channel reaches -21.96 dBm OMA (fast_hot) to -22.80 dBm
+(slow_cold) at each corner's own offset, and -21.74 to -22.39 dBm at the
+largest offset of the 30 mismatch samples (1.00 mV), because the stage's
+loop holds the offset under 1 mV (`Channel sensitivity by corner`_).
 
 Channel layout and views
 ~~~~~~~~~~~~~~~~~~~~~~~~
