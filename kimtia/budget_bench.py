@@ -1,7 +1,6 @@
 """Error budget testbench: runs the noise, eye and offset testbenches at one corner and feeds the budget."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -35,13 +34,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     decks = DECKS[args.design]
 
-    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
-    if missing:
-        print("budget: not run by signoff, missing " + ", ".join(missing), file=sys.stderr)
+    environment = spice.signoff_environment("budget")
+    if environment is None:
         return 2
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder, header, netlist = environment
 
     try:
         noise = simulate(decks, "noise", folder, header, netlist)

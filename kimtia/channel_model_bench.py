@@ -2,14 +2,13 @@
 of the channel's model, and the compiled model against the whole channel."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
 
-from kimtia import model_fit, spice
+from kimtia import model_bench, model_fit, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = ROOT / "build" / "model" / "channel.osdi"
@@ -21,14 +20,6 @@ LOW_BAND = (100.0, 10e6)
 
 SimulationError = spice.SimulationError
 need = spice.need
-
-
-def simulate(name, folder, includes, **parameters):
-    data = folder / f"{name}.dat"
-    if data.exists():
-        data.unlink()
-    text = spice.deck_text(ROOT / "benches" / f"{name}.sp", includes, parameters)
-    return spice.run(text, folder, name)
 
 
 def highpass_response(frequency, corners):
@@ -63,7 +54,7 @@ def build(folder, header, netlist):
     includes = (header, netlist)
 
     # the front end and the stage, each at its own ports
-    blocks = simulate("channel_model_blocks", folder, includes, mean=MODEL_MEAN)
+    blocks = model_bench.simulate("channel_model_blocks", folder, includes, mean=MODEL_MEAN)
     ctrl = need(blocks, "ctrl_v", "channel_model_blocks")
     vcm = need(blocks, "vcm_v", "channel_model_blocks")
     frequency, (frontend, channel) = model_fit.read_ac(str(folder / "channel_model_blocks.dat"), 2)
@@ -75,7 +66,7 @@ def build(folder, header, netlist):
     stage_pair = model_fit.fit_pole_pair(frequency, stage, stage_gain)
 
     # the couplers alone, with the stage's loop held, then the loop's own corner
-    simulate("channel_model_coupling", folder, includes, mean=MODEL_MEAN, ctrl=ctrl)
+    model_bench.simulate("channel_model_coupling", folder, includes, mean=MODEL_MEAN, ctrl=ctrl)
     held_frequency, (held_frontend, held_channel) = model_fit.read_ac(str(folder / "channel_model_coupling.dat"), 2)
     held = held_channel / held_frontend
     fcouple = fit_highpass(held_frequency, held, model_fit.midband(held_frequency, held))
@@ -103,7 +94,7 @@ def build(folder, header, netlist):
 
 
 def compare(folder, header, netlist, parameters):
-    simulate("channel_model_ac", folder, (header, netlist), mean=MODEL_MEAN, **parameters)
+    model_bench.simulate("channel_model_ac", folder, (header, netlist), mean=MODEL_MEAN, **parameters)
     frequency, (channel, model) = model_fit.read_ac(str(folder / "channel_model_ac.dat"), 2)
     bw_channel = model_fit.bandwidth(frequency, channel)
     bw_model = model_fit.bandwidth(frequency, model)
@@ -120,23 +111,17 @@ def compare(folder, header, netlist, parameters):
 
 
 def main():
-    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
-    if missing:
-        print("channel_model: not run by signoff, missing " + ", ".join(missing), file=sys.stderr)
+    environment = spice.signoff_environment("channel_model")
+    if environment is None:
         return 2
     if not OSDI.is_file():
         print(f"channel_model: {OSDI} is not built (make model)", file=sys.stderr)
         return 1
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder, header, netlist = environment
 
     try:
         parameters, figures = build(folder, header, netlist)
-        with open(folder / PARAMETERS, "w") as handle:
-            handle.write(f"mean = {MODEL_MEAN:.9g}\n")
-            for name, value in parameters.items():
-                handle.write(f"{name} = {value:.9g}\n")
+        model_bench.write_parameters(folder / PARAMETERS, parameters, MODEL_MEAN)
         figures.update(compare(folder, header, netlist, parameters))
     except (SimulationError, model_fit.FitError) as error:
         print(f"channel_model: {error}", file=sys.stderr)

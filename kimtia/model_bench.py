@@ -166,9 +166,9 @@ def compare(folder, header, netlist, parameters):
     }
 
 
-def write_parameters(path, parameters):
+def write_parameters(path, parameters, mean=MODEL_MEAN):
     with open(path, "w") as handle:
-        handle.write(f"mean = {MODEL_MEAN:.9g}\n")
+        handle.write(f"mean = {mean:.9g}\n")
         for name, value in parameters.items():
             handle.write(f"{name} = {value:.9g}\n")
 
@@ -204,16 +204,13 @@ def read_parameters(path):
 
 
 def main():
-    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
-    if missing:
-        print("model: not run by signoff, missing " + ", ".join(missing), file=sys.stderr)
+    environment = spice.signoff_environment("model")
+    if environment is None:
         return 2
     if not OSDI.is_file():
         print(f"model: {OSDI} is not built (make model)", file=sys.stderr)
         return 1
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder, header, netlist = environment
 
     try:
         devices, wiring = top_extraction(netlist)

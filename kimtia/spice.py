@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +16,16 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 class SimulationError(RuntimeError):
     pass
+
+
+def signoff_environment(who):
+    """The run folder, header and netlist that signoff hands a command testbench, or None after
+    saying which are missing."""
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
+    if missing:
+        print(f"{who}: not run by signoff, missing " + ", ".join(missing), file=sys.stderr)
+        return None
+    return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
 
 def deck_text(deck, includes, parameters=None):

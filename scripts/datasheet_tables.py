@@ -442,7 +442,7 @@ def main():
     try:
         values = specification(run)
         groups, resistors, silent = noise_groups(run)
-        budget_table, largest = sensitivity(run, values)
+        frontend_budget, largest = sensitivity(run, values)
         channel_budget_table, channel_largest = channel_sensitivity(run)
         parts = [
             "Results\n=======\n",
@@ -472,14 +472,14 @@ def main():
             "Sensitivity by corner\n---------------------\n",
             "The error budget at each corner's own residual offset, and at the largest offset of the\n"
             f"30 mismatch samples at slow_cold ({largest:.2f} mV).\n",
-            budget_table,
+            frontend_budget,
             "Model parameters\n----------------\n",
             "Fitted by the ``model`` testbench from block runs at a 100 uA mean (noise at 200 uA).\n",
             model(run),
             "Drawn cells\n-----------\n", drawn(run),
             "Channel rows\n------------\n",
             "The rows of ``signoff/channel.toml`` at its own corners, on the extracted channel (the\n"
-            "loop row on the drawn cells joined by the schematic's wiring).\n",
+            "two loop rows on the drawn cells joined by the schematic's wiring).\n",
             channel_performance(run),
             "Gain stage by corner\n--------------------\n",
             "From the ``channel_ac``, ``channel_offset``, ``gmzt_margin`` and ``channel_eye`` testbenches.\n",
