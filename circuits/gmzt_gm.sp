@@ -1,10 +1,10 @@
-.subckt gmzt_gm VDD VSS INP INN OUTP OUTN
+.subckt gmzt_gm VDD VSS INP INN OUTP OUTN VM
 
 * bias inverter
 * One finger of each transconductor device, so vm tracks their switching point at a
 * sixth of their current.
-xbiasp vm vm VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
-xbiasn vm vm VSS VSS sg13_lv_nmos w=3u l=0.3u ng=1
+xbiasp VM VM VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+xbiasn VM VM VSS VSS sg13_lv_nmos w=3u l=0.3u ng=1
 
 * couplers
 xcoupp gatep INP cap_cmim w=22.6u l=59u                    ; 2 pf, top plate on the gate, bottom plate on the driven side
@@ -13,7 +13,7 @@ xcoupn gaten INN cap_cmim w=22.6u l=59u
 * gate bias
 * Twelve segments a side, 1.5 mohm: with the gate's own capacitance the coupling corner is
 * 42 khz at typical and 72 khz at fast_hot, where rhigh is lowest.
-xbiasrp1 vm biasp1 VSS rhigh w=0.5u l=46u b=0          ; 125 kohm a segment
+xbiasrp1 VM biasp1 VSS rhigh w=0.5u l=46u b=0          ; 125 kohm a segment
 xbiasrp2 biasp1 biasp2 VSS rhigh w=0.5u l=46u b=0
 xbiasrp3 biasp2 biasp3 VSS rhigh w=0.5u l=46u b=0
 xbiasrp4 biasp3 biasp4 VSS rhigh w=0.5u l=46u b=0
@@ -25,7 +25,7 @@ xbiasrp9 biasp8 biasp9 VSS rhigh w=0.5u l=46u b=0
 xbiasrp10 biasp9 biasp10 VSS rhigh w=0.5u l=46u b=0
 xbiasrp11 biasp10 biasp11 VSS rhigh w=0.5u l=46u b=0
 xbiasrp12 biasp11 gatep VSS rhigh w=0.5u l=46u b=0
-xbiasrn1 vm biasn1 VSS rhigh w=0.5u l=46u b=0
+xbiasrn1 VM biasn1 VSS rhigh w=0.5u l=46u b=0
 xbiasrn2 biasn1 biasn2 VSS rhigh w=0.5u l=46u b=0
 xbiasrn3 biasn2 biasn3 VSS rhigh w=0.5u l=46u b=0
 xbiasrn4 biasn3 biasn4 VSS rhigh w=0.5u l=46u b=0
@@ -39,8 +39,8 @@ xbiasrn11 biasn10 biasn11 VSS rhigh w=0.5u l=46u b=0
 xbiasrn12 biasn11 gaten VSS rhigh w=0.5u l=46u b=0
 
 * transconductors
-xinvpp OUTP gatep VDD VDD sg13_lv_pmos w=24u l=0.13u ng=6  ; fingers of the tia, 0.4 ma at typical; more gain only amplifies the front end's supply ripple
-xinvpn OUTP gatep VSS VSS sg13_lv_nmos w=18u l=0.3u ng=6
-xinvnp OUTN gaten VDD VDD sg13_lv_pmos w=24u l=0.13u ng=6
-xinvnn OUTN gaten VSS VSS sg13_lv_nmos w=18u l=0.3u ng=6
+xinvpp OUTP gatep VDD VDD sg13_lv_pmos w=32u l=0.13u ng=8  ; fingers of the tia; eight reach 7.5 db below 1.2 v of rail at ss, 0 c, bcs
+xinvpn OUTP gatep VSS VSS sg13_lv_nmos w=24u l=0.3u ng=8
+xinvnp OUTN gaten VDD VDD sg13_lv_pmos w=32u l=0.13u ng=8
+xinvnn OUTN gaten VSS VSS sg13_lv_nmos w=24u l=0.3u ng=8
 .ends gmzt_gm

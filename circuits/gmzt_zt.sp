@@ -3,10 +3,10 @@
 * inverters
 * The ratio is that of the transconductors, so both sit at vm and no dc current flows
 * through the feedback.
-xinvpp OUTP INP VDD VDD sg13_lv_pmos w=28u l=0.13u ng=7  ; 0.46 ma at typical; five fingers lose 0.1 ghz to the loop's drains and routes
-xinvpn OUTP INP VSS VSS sg13_lv_nmos w=21u l=0.3u ng=7
-xinvnp OUTN INN VDD VDD sg13_lv_pmos w=28u l=0.13u ng=7
-xinvnn OUTN INN VSS VSS sg13_lv_nmos w=21u l=0.3u ng=7
+xinvpp OUTP INP VDD VDD sg13_lv_pmos w=32u l=0.13u ng=8  ; eight fingers as the transconductors, so a quarter-scale replica has two of each
+xinvpn OUTP INP VSS VSS sg13_lv_nmos w=24u l=0.3u ng=8
+xinvnp OUTN INN VDD VDD sg13_lv_pmos w=32u l=0.13u ng=8
+xinvnn OUTN INN VSS VSS sg13_lv_nmos w=24u l=0.3u ng=8
 
 * feedback
 xrfp INP OUTP VSS rppd w=2u l=5.0u b=0                    ; 0.69 kohm at typical; more gain lifts the front end's own supply ripple past -20 db at fast_cold
