@@ -4,6 +4,9 @@ kimtiafrontend channel_model_coupling: the gain stage with its offset loop held 
 .include circuits/gmzt.sp
 
 vstage VDDREG 0 1.15
+vstageh VDDH 0 {vdd}
+vref VREF 0 {vref}
+ven EN 0 {vdd}
 vcathode CATHODE 0 1.15
 ibias VDDREG IBIAS dc 20u
 
@@ -12,7 +15,7 @@ iphoto CATHODE IN dc {mean} ac 1
 cjunction IN CATHODE 150f
 cpad IN 0 100f
 xfe VDDREG 0 IN IBIAS FEOUTP FEOUTN frontend
-xstage VDDREG 0 FEOUTP FEOUTN IBIAS OUTP OUTN CTRL_OTA CTRL_INJ gmzt_open
+xstage VDDH VDDREG 0 VREF EN FEOUTP FEOUTN IBIAS OUTP OUTN VST CTRL_OTA CTRL_INJ gmzt_open
 csamplep OUTP 0 100f
 csamplen OUTN 0 100f
 

@@ -1,4 +1,4 @@
-kimtiafrontend enable: start-up from EN rising, with the front end at 0 and 200 uA and with no load, and power-up with EN tied to VDDH
+kimtiafrontend enable: start-up from EN rising, with the front end at 0 and 200 uA and with no load, power-up with EN tied to VDDH, and an EN toggle
 
 .include circuits/frontend.sp
 .include circuits/ldo.sp
@@ -26,7 +26,7 @@ xalone VDDHALONE 0 VREF EN IBIAS VDDALONE ldo
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xch.vdd) v(outp) v(outn) v(vddalone) v(vddh)
+save v(xch.vdd) v(xch.vst) v(outp) v(outn) v(vddalone) v(vddh)
 
 * EN rises at 1 us: VDD within 1 % of its final value by 21 us, and the
 * output offset within 15 mV from 101 us on
@@ -38,18 +38,22 @@ foreach mean 0 200u
   let offset = abs(v(outp) - v(outn)) * 1000
   wrdata enable_$mean vdd offset v(vddalone)
 
+  let vst = v(xch.vst)
   let final = -1
   let at20 = -1
   let peak = -1
   let worst_offset = -1
+  let vst_peak = -1
   meas tran final avg vdd from=111u to=121u
   meas tran at20 find vdd at=21u
   meas tran peak max vdd
   meas tran worst_offset max offset from=101u to=121u
-  if final <= 0 or at20 < 0 or peak < 0 or worst_offset < 0
+  meas tran vst_peak max vst
+  if final <= 0 or at20 < 0 or peak < 0 or worst_offset < 0 or vst_peak < 0
     echo "enable: a measurement failed at mean $mean"
     quit 1
   end
+  echo "vst_peak_v = $&vst_peak"
   let error = abs(at20 - final) / final * 100
   echo "vdd_error_pct = $&error"
   echo "vdd_peak_v = $&peak"
@@ -89,19 +93,46 @@ foreach ramp 1u 10u
     tran 20n 110u 0 250n
     let vdd = v(xch.vdd)
     let offset = abs(v(outp) - v(outn)) * 1000
+    let vst = v(xch.vst)
     let peak = -1
     let worst_offset = -1
+    let vst_peak = -1
     meas tran peak max vdd
     meas tran worst_offset max offset from=100u to=110u
-    if peak < 0 or worst_offset < 0
+    meas tran vst_peak max vst
+    if peak < 0 or worst_offset < 0 or vst_peak < 0
       echo "enable: a measurement failed at ramp $ramp and mean $mean"
       quit 1
     end
+    echo "vst_peak_v = $&vst_peak"
     echo "vdd_peak_v = $&peak"
     echo "offset_mv = $&worst_offset"
     echo "tied_peak_v = $&peak"
     echo "tied_offset_mv = $&worst_offset"
   end
 end
+
+* EN toggled low for 10 us and back with VDDH up: VST must stay under its ceiling
+* while the ldo's soft start and the rail come back
+alter @vddh[pwl] = [ 0 $top 1u $top ]
+alter @ven[pwl] = [ 0 $top 20u $top 20.01u 0 30u 0 30.01u $top 80u $top ]
+alter iphoto dc = 100u
+tran 20n 80u 0 250n
+let vdd = v(xch.vdd)
+let vst = v(xch.vst)
+let peak = -1
+let vst_peak = -1
+let vst_final = -1
+meas tran peak max vdd from=20u to=80u
+meas tran vst_peak max vst
+meas tran vst_final avg vst from=75u to=80u
+if peak < 0 or vst_peak < 0 or vst_final <= 0
+  echo "enable: a measurement failed on the EN toggle"
+  quit 1
+end
+echo "vdd_peak_v = $&peak"
+echo "vst_peak_v = $&vst_peak"
+echo "toggle_vst_peak_v = $&vst_peak"
+echo "toggle_vst_final_v = $&vst_final"
 .endc
 .end

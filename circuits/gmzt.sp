@@ -1,14 +1,30 @@
 * gm-ZT gain stage: wiring only
 
-.subckt gmzt VDD VSS INP INN IBIAS OUTP OUTN
-xgm VDD VSS INP INN ztinp ztinn vm gmzt_gm
-xzt VDD VSS ztinp ztinn OUTP OUTN gmzt_zt
+.subckt gmzt VDDH VDD VSS VREF EN INP INN IBIAS OUTP OUTN VST
+xrail VDDH VSS VREF EN IBIAS repouthi repoutlo taphi taplo VST gmzt_rail
+xbias VDD VSS IBIAS vm inhi inlo taphi taplo gmzt_bias
+xreplica VST VDD VSS IBIAS inhi inlo repouthi repoutlo gmzt_replica
+xgm VST VSS INP INN ztinp ztinn vm gmzt_gm
+xzt VST VSS ztinp ztinn OUTP OUTN gmzt_zt
 xloop VDD VSS OUTP OUTN IBIAS ctrl ctrl ztinp ztinn gmzt_loop
 .ends gmzt
 
 * the offset loop brought out between the integrator and the injection pair
-.subckt gmzt_open VDD VSS INP INN IBIAS OUTP OUTN CTRL_OTA CTRL_INJ
-xgm VDD VSS INP INN ztinp ztinn vm gmzt_gm
-xzt VDD VSS ztinp ztinn OUTP OUTN gmzt_zt
+.subckt gmzt_open VDDH VDD VSS VREF EN INP INN IBIAS OUTP OUTN VST CTRL_OTA CTRL_INJ
+xrail VDDH VSS VREF EN IBIAS repouthi repoutlo taphi taplo VST gmzt_rail
+xbias VDD VSS IBIAS vm inhi inlo taphi taplo gmzt_bias
+xreplica VST VDD VSS IBIAS inhi inlo repouthi repoutlo gmzt_replica
+xgm VST VSS INP INN ztinp ztinn vm gmzt_gm
+xzt VST VSS ztinp ztinn OUTP OUTN gmzt_zt
 xloop VDD VSS OUTP OUTN IBIAS CTRL_OTA CTRL_INJ ztinp ztinn gmzt_loop
 .ends gmzt_open
+
+* the rail's loop brought out between the replica and the amplifier's sensing input
+.subckt gmzt_rail_open VDDH VDD VSS VREF EN INP INN IBIAS OUTP OUTN VST SENSE_REPLICA SENSE_RAIL
+xrail VDDH VSS VREF EN IBIAS SENSE_RAIL repoutlo taphi taplo VST gmzt_rail
+xbias VDD VSS IBIAS vm inhi inlo taphi taplo gmzt_bias
+xreplica VST VDD VSS IBIAS inhi inlo SENSE_REPLICA repoutlo gmzt_replica
+xgm VST VSS INP INN ztinp ztinn vm gmzt_gm
+xzt VST VSS ztinp ztinn OUTP OUTN gmzt_zt
+xloop VDD VSS OUTP OUTN IBIAS ctrl ctrl ztinp ztinn gmzt_loop
+.ends gmzt_rail_open

@@ -125,8 +125,8 @@ def inverter(x, pmos_params, nmos_params, mirror):
 
 def half(mirror):
     name = "INN" if mirror else "INP"
-    right = inverter(INVERTER_X, {"w": "24u", "l": "0.13u", "ng": "6"},
-                     {"w": "18u", "l": "0.3u", "ng": "6"}, mirror)
+    right = inverter(INVERTER_X, {"w": "32u", "l": "0.13u", "ng": "8"},
+                     {"w": "24u", "l": "0.3u", "ng": "8"}, mirror)
 
     # output down to the bottom edge on metal2
     rect(METAL1, right, BUS[0], OUT_X + 0.25, BUS[1], mirror)
@@ -171,6 +171,10 @@ inverter(bias_x, {"w": "4u", "l": "0.13u", "ng": "1"}, {"w": "3u", "l": "0.3u", 
 rect(METAL1, bias_x - 0.52, BUS[0], bias_x + 0.2, BUS[1])
 via1(bias_x - 0.36, sum(BUS) / 2)
 
+# vm up the axis between the couplers to the top edge
+rect(VIA2, CENTER - 0.095, sum(BIAS_LINE) / 2 - 0.095, CENTER + 0.095, sum(BIAS_LINE) / 2 + 0.095)
+rect(METAL3, CENTER - 0.2, BIAS_LINE[0], CENTER + 0.2, PLATE_Y + 1.05)
+
 # ties and rails
 place("ptap1", {"w": "0.78u", "l": f"{WIDTH - 0.4:.2f}u"}, WIDTH - 0.2, 0, rotate=True)
 place("ntap1", {"w": "1u", "l": f"{WIDTH - 0.4:.2f}u"}, WIDTH - 0.2, VDD_BOTTOM, rotate=True)
@@ -187,5 +191,6 @@ pin(METAL2_PIN, "VSS", 0, 0, 2.0, VSS_TOP)
 pin(METAL2_PIN, "VDD", 0, VDD_BOTTOM, 2.0, VDD_BOTTOM + 1.0)
 pin(METAL2_PIN, "OUTP", OUT_X - 0.25, 0, OUT_X + 0.25, 1.0)
 pin(METAL2_PIN, "OUTN", WIDTH - OUT_X - 0.25, 0, WIDTH - OUT_X + 0.25, 1.0)
+pin(METAL3_PIN, "VM", CENTER - 0.2, PLATE_Y, CENTER + 0.2, PLATE_Y + 1.05)
 
 layout.write(output)

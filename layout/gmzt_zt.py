@@ -89,8 +89,8 @@ def strip(device, source_end, drain_end, mirror):
 
 def half(mirror):
     x = INVERTER_X
-    pmos = place("pmos", {"w": "28u", "l": "0.13u", "ng": "7"}, x, PMOS_Y, mirror)
-    nmos = place("nmos", {"w": "21u", "l": "0.3u", "ng": "7"}, x, NMOS_Y, mirror)
+    pmos = place("pmos", {"w": "32u", "l": "0.13u", "ng": "8"}, x, PMOS_Y, mirror)
+    nmos = place("nmos", {"w": "24u", "l": "0.3u", "ng": "8"}, x, NMOS_Y, mirror)
     strip(pmos, VDD_BOTTOM + 0.3, BUS[1], mirror)
     strip(nmos, VSS_TOP - 0.3, BUS[0], mirror)
     rect(METAL1, x, BUS[0], OUT_X + 0.25, BUS[1], mirror)
