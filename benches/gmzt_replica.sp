@@ -16,7 +16,13 @@ xdiode IBIAS IBIAS 0 0 sg13_lv_nmos w=20u l=2u ng=20
 
 * string and replicas
 xbias VDD 0 IBIAS vm inhi inlo taphi taplo gmzt_bias
-xreplica VST VDD 0 IBIAS inhi inlo repouthi repoutlo gmzt_replica
+vreplica VST VSTREPLICA 0
+xreplica VSTREPLICA VDD 0 IBIAS inhi inlo repouthi repoutlo gmzt_replica
+
+* A second pair with both inputs on vm gives the replicas' offset alone. It draws its own
+* mismatch, so over the samples it has the same spread as the pair above.
+vzero VST VSTZERO 0
+xzero VSTZERO VDD 0 IBIAS vm vm zerohi zerolo gmzt_replica
 
 * the stage on the same vst, driven differentially through its couplers at the front end's common mode
 vinp INP 0 dc 0.7 ac 0.5
@@ -28,47 +34,54 @@ csamplep OUTP 0 100f
 csamplen OUTN 0 100f
 
 .control
-dc vst 0.85 1.3 0.005
+dc vst 0.7 1.35 0.005
 let input = v(inhi) - v(inlo)
 let replica = v(repouthi) - v(repoutlo)
 let taps = v(taphi) - v(taplo)
 let error = replica - taps
-let replica_sweep_db = 20 * log10(replica / input)
+let replica_gain = replica / input
 
-* the replicas' gain on the way, a few points of the sweep
+* the replicas' gain at a few points of the sweep, which runs in 5 mv steps from 0.7 v
 foreach point 0.9 1.0 1.1 1.2 1.25
-  let gain_at = -1e3
-  meas dc gain_at find replica_sweep_db at=$point
-  echo "vst $point: replica_db $&gain_at"
+  let index = floor(($point - 0.7) / 0.005 + 0.5)
+  let gain_at = replica_gain[index]
+  if gain_at > 0
+    let gain_at_db = 20 * log10(gain_at)
+    echo "vst $point: replica gain $&gain_at_db db"
+  else
+    echo "vst $point: replica gain $&gain_at, inverted or off"
+  end
 end
 
-let balance = -1
-meas dc balance when error=0 cross=1
-if balance < 0
-  echo "gmzt_replica: the replicas never reach the string's ratio from 0.85 to 1.3 v"
+let vst_v = -1
+meas dc vst_v when error=0 cross=last
+if vst_v < 0
+  echo "gmzt_replica: the replicas never reach the string's ratio from 0.7 to 1.35 v"
   quit 1
 end
 
-alter vst dc = $&balance
+alter vst dc = $&vst_v
 op
 let dv = v(inhi) - v(inlo)
 let dv_mv = 1000 * dv
 let ratio_db = 20 * log10((v(taphi) - v(taplo)) / dv)
 let replica_db = 20 * log10((v(repouthi) - v(repoutlo)) / dv)
-let vst_v = v(vst)
 let headroom_mv = 1000 * (v(vddh) - v(vst))
 let vm_v = v(vm)
 let common_v = (v(outp) + v(outn)) / 2
-let stage_ma = -1000 * i(vst)
+let stage_ma = -1000 * (i(vst) + i(vreplica) + i(vzero))
+let replica_ma = 1000 * i(vreplica)
+let offset_pct = 100 * (v(zerohi) - v(zerolo)) / (v(taphi) - v(taplo))
 set replica_db = "$&replica_db"
 echo "dv_mv = $&dv_mv"
 echo "ratio_db = $&ratio_db"
 echo "replica_db = $&replica_db"
-echo "vst_v = $&vst_v"
 echo "headroom_mv = $&headroom_mv"
 echo "vm_v = $&vm_v"
 echo "common_v = $&common_v"
 echo "stage_ma = $&stage_ma"
+echo "replica_ma = $&replica_ma"
+echo "offset_pct = $&offset_pct"
 
 ac lin 1 100Meg 100Meg
 let stage_db = 20 * log10(mag(v(outp) - v(outn)))

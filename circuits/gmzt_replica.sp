@@ -15,7 +15,7 @@ xrfhi1 gmhi rfhi1 VSS rppd w=2u l=5.0u b=0                       ; four of the s
 xrfhi2 rfhi1 rfhi2 VSS rppd w=2u l=5.0u b=0
 xrfhi3 rfhi2 rfhi3 VSS rppd w=2u l=5.0u b=0
 xrfhi4 rfhi3 OUTHI VSS rppd w=2u l=5.0u b=0
-xinjhi gmhi pbias VDD VDD sg13_lv_pmos w=16u l=2u ng=2           ; 8 ua, a quarter of the 32 ua that the loop gives one side
+xinjhi gmhi pbias VDD VDD sg13_lv_pmos w=16u l=2u ng=4           ; 8 ua, a quarter of the 32 ua that the loop gives one side
 
 * low replica
 xgmlop gmlo INLO VST VST sg13_lv_pmos w=8u l=0.13u ng=2
@@ -26,5 +26,5 @@ xrflo1 gmlo rflo1 VSS rppd w=2u l=5.0u b=0
 xrflo2 rflo1 rflo2 VSS rppd w=2u l=5.0u b=0
 xrflo3 rflo2 rflo3 VSS rppd w=2u l=5.0u b=0
 xrflo4 rflo3 OUTLO VSS rppd w=2u l=5.0u b=0
-xinjlo gmlo pbias VDD VDD sg13_lv_pmos w=16u l=2u ng=2
+xinjlo gmlo pbias VDD VDD sg13_lv_pmos w=16u l=2u ng=4
 .ends gmzt_replica
