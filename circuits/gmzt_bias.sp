@@ -2,17 +2,17 @@
 
 * reference current
 * The units mirror the front end's IBIAS diode from its gate, so nothing is drawn from the bias line.
-xunit pbias IBIAS VSS VSS sg13_lv_nmos w=4u l=2u ng=4            ; four 1 um units of the 20 um diode, 4 ua
-xpdiode pbias pbias VDD VDD sg13_lv_pmos w=8u l=2u ng=2
-xsource TAPHI pbias VDD VDD sg13_lv_pmos w=8u l=2u ng=2          ; 4 ua into the top of the string
-xsink TAPLO IBIAS VSS VSS sg13_lv_nmos w=4u l=2u ng=4            ; the same 4 ua out of the bottom
+xunit pbias IBIAS VSS VSS sg13_lv_nmos w=8u l=2u ng=8            ; eight 1 um units of the 20 um diode, 8 ua
+xpdiode pbias pbias VDD VDD sg13_lv_pmos w=16u l=2u ng=2
+xsource TAPHI pbias VDD VDD sg13_lv_pmos w=16u l=2u ng=2         ; into the top of the string, a little above 8 ua at its higher drain voltage
+xsink TAPLO IBIAS VSS VSS sg13_lv_nmos w=8u l=2u ng=8            ; the same current out of the bottom
 
 * string
 * Ten equal units centred on VM: the inputs span the middle four and the taps all ten,
 * so the taps ask for 10/4 of the inputs' difference, 7.96 db, which leaves 7.5 db after
 * the couplers' loss of about 0.46 db. Any difference between source and sink flows into
 * VM and moves the common mode alone.
-xr1 TAPHI s1 VSS rppd w=1u l=14u b=0                            ; 3.69 kohm at typical, 4 ua through four units gives dv of 59 mv
+xr1 TAPHI s1 VSS rppd w=1u l=14u b=0                            ; 3.69 kohm at typical, so four units give a dv near 125 mv
 xr2 s1 s2 VSS rppd w=1u l=14u b=0
 xr3 s2 INHI VSS rppd w=1u l=14u b=0
 xr4 INHI s4 VSS rppd w=1u l=14u b=0

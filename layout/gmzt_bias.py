@@ -69,24 +69,24 @@ def pin(layer, name, x1, y1, x2, y2):
     top.shapes(layer).insert(pya.DText(name, (x1 + x2) / 2, (y1 + y2) / 2))
 
 
-WIDTH = 56.4
-HEIGHT = 17.0
+WIDTH = 57.6
+HEIGHT = 23.0
 VSS_RAIL = (0.0, 0.78)
-VDD_RAIL = (11.4, 12.4)
-WELL = (1.6, 5.8, 16.2, VDD_RAIL[1] + 0.24)
+VDD_RAIL = (16.4, 17.4)
+WELL = (1.6, 6.8, 16.2, VDD_RAIL[1] + 0.24)
 
 # mirrors from the front end's IBIAS diode
-UNIT_X = [3.0 + index * 3.4 for index in range(8)]
+UNIT_X = [3.0 + index * 3.4 for index in range(16)]
 UNIT_Y = 1.58
 UNIT_STRAP = (UNIT_Y + 1.18, UNIT_Y + 1.62)
-SOURCE_Y = 6.6
+SOURCE_Y = 7.6
 SOURCE_STRAP = (SOURCE_Y - 0.62, SOURCE_Y - 0.18)
 GATE_X = 2.4
-BUS = {"TAPLO": 4.0, "pbias": 4.7, "TAPHI": 5.4}
+BUS = {"TAPLO": 5.0, "pbias": 5.7, "TAPHI": 6.4}
 
 # string of ten units with a dummy at each end
-STRING_X = [32.0 + index * 2.0 for index in range(12)]
-STRING_Y = 1.8
+STRING_X = [20.0 + index * 2.0 for index in range(12)]
+STRING_Y = 7.8
 STRING_BOTTOM = STRING_Y - 0.28
 STRING_TOP = STRING_Y + 14.28
 
@@ -99,8 +99,8 @@ def drop(x, y, bus):
     reach[bus].append(x)
 
 
-# nmos units, A to the pmos diode and B the string's sink: A B B A A B B A
-for x, role in zip(UNIT_X, "ABBAABBA"):
+# nmos units, A to the pmos diode and B the string's sink, 1 um fingers as the diode's
+for x, role in zip(UNIT_X, "ABBA" * 4):
     source, drain = mos("nmos", 1, 2, x, UNIT_Y)
     wire(source, VSS_RAIL[1] - 0.3, UNIT_Y)
     drop(drain, UNIT_Y + 1.0, "pbias" if role == "A" else "TAPLO")
@@ -112,8 +112,8 @@ pin(METAL2_PIN, "IBIAS", 0, sum(UNIT_STRAP) / 2 - 0.2, 1.0, sum(UNIT_STRAP) / 2 
 
 # pmos diode and source on vdd, A the diode and B the string's source: A B B A
 for x, role in zip(UNIT_X[:4], "ABBA"):
-    source, drain = mos("pmos", 4, 2, x, SOURCE_Y)
-    wire(source, SOURCE_Y + 4.0, VDD_RAIL[0] + 0.3)
+    source, drain = mos("pmos", 8, 2, x, SOURCE_Y)
+    wire(source, SOURCE_Y + 8.0, VDD_RAIL[0] + 0.3)
     drop(drain, SOURCE_Y, "pbias" if role == "A" else "TAPHI")
 rect(POLY, GATE_X - 0.3, SOURCE_STRAP[0], UNIT_X[3] + 2.34, SOURCE_STRAP[1])
 contact(GATE_X, sum(SOURCE_STRAP) / 2)
@@ -142,31 +142,29 @@ for first, name in ((3, "INHI"), (5, "VM"), (7, "INLO")):
     rect(METAL2, x - 0.2, STRING_TOP - 0.15, x + 0.2, HEIGHT)
     pin(METAL2_PIN, name, x - 0.2, HEIGHT - 0.6, x + 0.2, HEIGHT)
 
-# dummies, both heads on vss
-for index, side in ((0, -1), (11, 1)):
+# dummies, both heads on the string's end beside them
+for index, side, end in ((0, -1, 1), (11, 1, 10)):
     x = STRING_X[index] + 0.5 + side * 1.0
-    rect(METAL1, x - 0.15, VSS_RAIL[1] - 0.3, x + 0.15, STRING_TOP + 0.15)
-    for y in (STRING_BOTTOM, STRING_TOP):
-        rect(METAL1, min(x, STRING_X[index] + 0.5), y - 0.15, max(x, STRING_X[index] + 0.5), y + 0.15)
+    rect(METAL1, x - 0.15, STRING_BOTTOM - 0.15, x + 0.15, STRING_TOP + 0.15)
+    rect(METAL1, x, STRING_TOP - 0.15, STRING_X[index] + 0.5, STRING_TOP + 0.15)
+    rect(METAL1, x, STRING_BOTTOM - 0.15, STRING_X[end] + 0.5, STRING_BOTTOM + 0.15)
 
 # source into the top of the string on metal2, sink out of the bottom on metal3
 x = STRING_X[1] + 0.5
 rect(VIA1, x - 0.095, STRING_BOTTOM - 0.095, x + 0.095, STRING_BOTTOM + 0.095)
-rect(METAL2, x - 0.15, STRING_BOTTOM - 0.15, x + 0.15, BUS["TAPHI"] + 0.2)
+rect(METAL2, x - 0.15, BUS["TAPHI"] - 0.2, x + 0.15, STRING_BOTTOM + 0.15)
 reach["TAPHI"].append(x)
 x = STRING_X[10] + 0.5
 rect(VIA1, x - 0.095, STRING_BOTTOM - 0.095, x + 0.095, STRING_BOTTOM + 0.095)
-rect(METAL2, x - 0.15, STRING_BOTTOM - 0.15, x + 0.15, BUS["TAPLO"])
+via2(x, STRING_BOTTOM)
+rect(METAL3, x - 0.2, BUS["TAPLO"], x + 0.2, STRING_BOTTOM)
 via2(x, BUS["TAPLO"])
-sink_x = max(reach["TAPLO"]) + 1.2
-via2(sink_x, BUS["TAPLO"])
-reach["TAPLO"].append(sink_x)
-rect(METAL3, sink_x - 0.2, BUS["TAPLO"] - 0.2, x + 0.2, BUS["TAPLO"] + 0.2)
-pin(METAL3_PIN, "TAPLO", x - 2.0, BUS["TAPLO"] - 0.2, x - 1.0, BUS["TAPLO"] + 0.2)
+reach["TAPLO"].append(x)
+pin(METAL3_PIN, "TAPLO", x - 0.2, BUS["TAPLO"] + 0.3, x + 0.2, BUS["TAPLO"] + 0.9)
 for name, xs in reach.items():
     y = BUS[name]
     rect(METAL2, min(xs) - 0.15, y - 0.2, max(xs) + 0.15, y + 0.2)
-pin(METAL2_PIN, "TAPHI", STRING_X[0] - 3.0, BUS["TAPHI"] - 0.2, STRING_X[0] - 2.0, BUS["TAPHI"] + 0.2)
+pin(METAL2_PIN, "TAPHI", STRING_X[0] - 2.0, BUS["TAPHI"] - 0.2, STRING_X[0] - 1.0, BUS["TAPHI"] + 0.2)
 
 # well, ties and rails
 rect(NWELL, *WELL)
