@@ -96,6 +96,7 @@ WELL_RIGHT = 18.8
 TRACK = {"gmhi": 2.0, "gmlo": 2.8, "OUTHI": 3.6, "OUTLO": 4.4, "pbias": 5.4, "INLO": 8.0, "INHI": 8.8}
 
 # feedback resistors, four units a replica in a common centroid
+RF_WIDTH = 2.0
 RF_X = [21.0 + index * 3.0 for index in range(8)]
 RF_Y = 1.8
 RF_BOTTOM = RF_Y - 0.28
@@ -161,21 +162,18 @@ for x, name in zip(COLUMN_X, ORDER):
 
 # feedback resistors: high replica in units 0, 3, 4, 7 and low replica in 1, 2, 5, 6
 for x in RF_X:
-    place("rppd", {"w": "2u", "l": "5u", "b": "0"}, x, RF_Y)
-
-
-def head(index, y):
-    return RF_X[index] + 1.0, y
+    place("rppd", {"w": f"{RF_WIDTH}u", "l": "5u", "b": "0"}, x, RF_Y)
 
 
 def join_metal1(first, second, y):
-    rect(METAL1, RF_X[first] + 0.02, y - 0.15, RF_X[second] + 1.98, y + 0.15)
+    rect(METAL1, RF_X[first] + 0.02, y - 0.15, RF_X[second] + RF_WIDTH - 0.02, y + 0.15)
 
 
 def join_metal2(first, second, y):
     for index in (first, second):
-        rect(VIA1, RF_X[index] + 0.905, y - 0.095, RF_X[index] + 1.095, y + 0.095)
-    rect(METAL2, RF_X[first] + 0.8, y - 0.15, RF_X[second] + 1.2, y + 0.15)
+        x = RF_X[index] + RF_WIDTH / 2
+        rect(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    rect(METAL2, RF_X[first] + RF_WIDTH / 2 - 0.2, y - 0.15, RF_X[second] + RF_WIDTH / 2 + 0.2, y + 0.15)
 
 
 join_metal2(0, 3, RF_TOP)
@@ -185,7 +183,7 @@ join_metal1(1, 2, RF_TOP)
 join_metal2(2, 5, RF_BOTTOM)
 join_metal1(5, 6, RF_TOP)
 for index, name in ((0, "gmhi"), (1, "gmlo"), (6, "OUTLO"), (7, "OUTHI")):
-    x = RF_X[index] + 1.0
+    x = RF_X[index] + RF_WIDTH / 2
     rect(VIA1, x - 0.095, RF_BOTTOM - 0.095, x + 0.095, RF_BOTTOM + 0.095)
     riser(x, RF_BOTTOM - 0.15, TRACK[name])
     via2(x, TRACK[name])
