@@ -32,7 +32,7 @@ foreach mean 0 100u 200u
 
   ac lin 1 100Meg 100Meg
   let stage = mag((v(outp) - v(outn)) / (v(xch.fe_outp) - v(xch.fe_outn)))
-  let gain_db = 20 * log10(stage[0])
+  let gain_db = 20 * log10(stage)
   echo "gain_db = $&gain_db"
 end
 .endc
