@@ -31,7 +31,7 @@ save v(outp) v(outn)
 
 foreach mean 20u 180u
   alter iphoto dc = $mean
-  tran 2p 153.4n 0 5p
+  tran 2p 102.6n 0 5p
   let vdiff = v(outp) - v(outn)
   let op_offset_mv = vdiff[0] * 1000
   echo "op_offset_mv_$mean = $&op_offset_mv"

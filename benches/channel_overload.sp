@@ -31,7 +31,7 @@ set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
 
-tran 2p 153.4n 0 5p
+tran 2p 102.6n 0 5p
 let vdiff = v(outp) - v(outn)
 wrdata swing_400u vdiff
 .endc

@@ -23,14 +23,14 @@ set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(vdd) i(vdd)
 
-* one settling period, then the two judged ones and two bits of latency
-tran 2p 153.4n 0 5p
+* one settling period, then the judged one and two bits of latency
+tran 2p 102.6n 0 5p
 let vdiff = v(outp) - v(outn)
 let op_offset_mv = vdiff[0] * 1000
 echo "op_offset_mv = $&op_offset_mv"
 
 let power = -v(vdd) * i(vdd)
-meas tran power_avg avg power from=50.9n to=152.5n
+meas tran power_avg avg power from=50.9n to=101.7n
 let power_mw = power_avg * 1000
 echo "power_mw = $&power_mw"
 

@@ -31,7 +31,7 @@ foreach swing 400u 200u
   let mean = $swing / 2
   alter fdata gain = $&gain
   alter iphoto dc = $&mean
-  tran 2p 153.4n 0 5p
+  tran 2p 102.6n 0 5p
   let vdiff = v(outp) - v(outn)
   wrdata swing_$swing vdiff
 end

@@ -10,7 +10,7 @@ UI = 400e-12
 EDGE = 50e-12
 START = 100e-12
 AMPLITUDE = 40e-6
-PERIODS = 3
+PERIODS = 2
 
 
 def prbs7(count):

@@ -24,7 +24,7 @@ def test_known_height_and_latency():
     assert result.height == pytest.approx(0.060, rel=0.01)
     assert result.latency == pytest.approx(130e-12 + prbs.UI / 2, abs=prbs.UI / eye.PHASE_STEPS)
     assert result.errors == 0
-    assert result.judged == len(BITS) - prbs.PERIOD
+    assert result.judged == prbs.PERIOD
 
 
 def test_inverted_output_is_every_bit_wrong():
@@ -49,8 +49,8 @@ def test_offset_closes_decisions():
 
 
 def test_worst_in_both_orders():
-    narrow = eye.Eye(height=0.010, errors=2, latency=0.0, judged=254)
-    wide = eye.Eye(height=0.050, errors=0, latency=0.0, judged=254)
+    narrow = eye.Eye(height=0.010, errors=2, latency=0.0, judged=127)
+    wide = eye.Eye(height=0.050, errors=0, latency=0.0, judged=127)
     assert eye.worst([narrow, wide]) == (0.010, 2)
     assert eye.worst([wide, narrow]) == (0.010, 2)
     with pytest.raises(eye.WaveformError):

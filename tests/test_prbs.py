@@ -1,7 +1,10 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from kimtia import prbs
+from kimtia import eye, prbs
 
 
 def test_known_start():
@@ -81,3 +84,26 @@ def test_prbs31_blocks_follow_the_recurrence():
     assert np.array_equal(bits, reference)
     assert np.array_equal(prbs.prbs31(100), bits[:100])
     assert np.array_equal(prbs.prbs31(12), np.ones(12))
+
+
+def deck_times(text):
+    """Stop times of the transients and the power windows of a deck, in seconds."""
+    units = {"p": 1e-12, "n": 1e-9, "u": 1e-6}
+    stops = [float(value) * units[unit] for value, unit in re.findall(r"^\s*tran \S+ ([\d.]+)([pnu])", text, re.M)]
+    windows = [(float(a) * units[ua], float(b) * units[ub])
+               for a, ua, b, ub in re.findall(r"from=([\d.]+)([pnu]) to=([\d.]+)([pnu])", text)]
+    return stops, windows
+
+
+def test_decks_judge_the_whole_pattern():
+    last_sample = prbs.START + (prbs.PERIOD * prbs.PERIODS - 1 + eye.MAX_LATENCY_UI) * prbs.UI
+    judged = (prbs.START + prbs.PERIOD * prbs.UI, prbs.START + prbs.PERIOD * prbs.PERIODS * prbs.UI)
+    decks = [path for path in sorted(Path("benches").glob("*.sp")) if "prbs7_data.inc" in path.read_text()]
+    assert len(decks) >= 6
+    for path in decks:
+        stops, windows = deck_times(path.read_text())
+        assert stops, path
+        for stop in stops:
+            assert last_sample < stop < last_sample + 2 * prbs.UI, path
+        for window in windows:
+            assert window == pytest.approx(judged, abs=1e-13), path

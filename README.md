@@ -323,7 +323,7 @@ capacitance, and each output carries the sampler's 100 fF.
 |---|---|---|
 | `ac` | AC at means of 0, 100 and 200 uA | zt_dbohm (100 MHz), bw_ghz, hp_khz, tia_peaking_db, tia_peaking_hf_db (above 100 MHz) |
 | `noise` | .noise at 200 uA, 1 kHz to 2 GHz, over the mid-band transimpedance, then the devices' integrated noise summed by group (`kimtia/noise_groups.py`) | in_rms_ua, onoise_total_uv, zt_ohm, in_GROUP_ua, poly_resistors, silent_poly_resistors |
-| `eye` | PRBS7 on a 100 uA mean, one settling period and two judged ones | eye_mv, errors, power_mw, op_offset_mv |
+| `eye` | PRBS7 on a 100 uA mean, one settling period and one judged period of 127 bits | eye_mv, errors, power_mw, op_offset_mv |
 | `function` | the same pattern on 20 and 180 uA means | errors, eye_min_mv, op_offset_mv_20u, op_offset_mv_180u |
 | `offset` | operating points from 0 to 200 uA in 25 uA steps, and the output common-mode level (OUTP + OUTN)/2 at 0, 100 and 200 uA | offset_mv, out_cm_mv_0u, out_cm_mv_100u, out_cm_mv_200u |
 | `loop` | return ratio through a probe between the OTA output and the sink gate, at 0, 100 and 200 uA, on `frontend_open`, a wrapper of the extracted leaf cells without the top-level routes | pm_deg, crossover_khz |
