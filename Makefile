@@ -27,23 +27,24 @@ test: model pytest layout views extracted signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The configurations without planted faults run four at a time, each into its own
-# log. Those with faults run after them, one at a time, because a fault check copies
-# the project with its build folder, which must not change under it. The logs are
+# Every configuration joins one pool, longest first, each into its own log, and a
+# configuration with faults runs in a copy of the project with its build
+# (scripts/signoff_run.sh). signoff runs a configuration's corners, benches and fault
+# copies side by side on as many cores as -j gives it, so two runs of four cores each
+# fill the 8 cores without oversubscribing them. The channel then keeps half of the
+# machine from the start while the others pass through the other half. The logs are
 # printed in order, and the target fails if any run does.
-SIGNOFF_JOBS ?= 4
-FAULTED := $(shell grep -l '^\[\[fault\]\]' $(CONFIGS))
-PLAIN := $(filter-out $(FAULTED),$(CONFIGS))
+SIGNOFF_JOBS ?= 2
+SIGNOFF_CORES ?= 4
+LONGEST := channel frontend frontend_top s2d bias
+POOL := $(foreach name,$(LONGEST),$(filter signoff/$(name).toml,$(CONFIGS))) \
+  $(filter-out $(patsubst %,signoff/%.toml,$(LONGEST)),$(CONFIGS))
 
 signoff:
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	@rm -rf build/signoff-logs && mkdir -p build/signoff-logs
-	@printf '%s\n' $(PLAIN) | xargs -P $(SIGNOFF_JOBS) -I CONFIG sh -c \
-	  'name=$$(basename CONFIG .toml); signoff run CONFIG > build/signoff-logs/$$name.log 2>&1; echo $$? > build/signoff-logs/$$name.status'
-	@for config in $(FAULTED); do \
-	  name=$$(basename $$config .toml); \
-	  signoff run $$config > build/signoff-logs/$$name.log 2>&1; echo $$? > build/signoff-logs/$$name.status; \
-	done
+	@printf '%s\n' $(POOL) | xargs -P $(SIGNOFF_JOBS) -I CONFIG \
+	  scripts/signoff_run.sh CONFIG $(CURDIR)/build/signoff-logs $(SIGNOFF_CORES) || true
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "signoff run $$config"; cat build/signoff-logs/$$name.log; \
