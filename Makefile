@@ -123,17 +123,27 @@ wander: model
 	$(PYTHON) -m kimtia.wander
 	$(PYTHON) -m kimtia.wander --design channel
 
-# the block testbenches at the crossed corners of corners/crossed.toml, outside CI,
-# with 30 mismatch seeds for the offset; doc/crossed.rst names the commit it ran on.
-# signoff sim exits non-zero when a row is missed, so the runs go on and the table
-# marks each miss; the table writer fails where a run left no figure.
+# the block testbenches at the crossed corners of corners/crossed.toml, with 30 mismatch
+# seeds for the offset, and every bench that a channel row names at the crossings of
+# corners/crossed_channel.toml, with the samples that its rows ask for, all outside CI;
+# doc/crossed.rst names the commit it ran on. signoff sim exits non-zero when a row is
+# missed, so the runs go on and the table marks each miss; the table writer fails where
+# a run left no figure.
 CROSSED_BENCHES := ac noise eye function offset loop startup replica range
 
-crossed: layout
+crossed: layout extracted model
 	@corners=$$($(PYTHON) scripts/crossed_table.py --corners) || exit 1; \
 	for bench in $(CROSSED_BENCHES); do \
 	  samples=0; [ $$bench = offset ] && samples=30; \
 	  signoff sim corners/crossed.toml $$bench --corner $$corners --samples $$samples || \
+	    echo "crossed: $$bench missed a row or failed a run"; \
+	done
+	@corners=$$($(PYTHON) scripts/crossed_table.py --channel-corners) || exit 1; \
+	benches=$$($(PYTHON) scripts/crossed_table.py --channel-benches) || exit 1; \
+	set -- $$benches; \
+	while [ $$# -gt 1 ]; do \
+	  bench=$$1; samples=$$2; shift 2; \
+	  signoff sim corners/crossed_channel.toml $$bench --corner $$corners --samples $$samples || \
 	    echo "crossed: $$bench missed a row or failed a run"; \
 	done
 	$(PYTHON) scripts/crossed_table.py --commit $$(git rev-parse --short HEAD)

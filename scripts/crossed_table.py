@@ -1,21 +1,28 @@
 # Generated-file writer: doc/crossed.rst, the figures of the testbenches that
-# `make crossed` runs at the crossed corners of corners/crossed.toml, read from
-# the run folders that `signoff sim` leaves in build/signoff. Run as:
+# `make crossed` runs at the crossed corners of corners/crossed.toml and
+# corners/crossed_channel.toml, read from the run folders that `signoff sim` leaves
+# in build/signoff. Run as:
 # python3 scripts/crossed_table.py --commit HASH [--run build/signoff] [--output doc/crossed.rst]
-# or, for the Makefile, python3 scripts/crossed_table.py --corners (the corner names, with commas)
+# or, for the Makefile, with --corners or --channel-corners (the corner names, with
+# commas) or --channel-benches (each bench that a channel row names, and its samples)
 import argparse
+import math
 import sys
+import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from datasheet_tables import TableError, figures, need, table  # noqa: E402
+from datasheet_tables import CHANNEL_ROWS, TableError, figures, need, table  # noqa: E402
 
-from kimtia import config  # noqa: E402
+from kimtia import config, spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "corners" / "crossed.toml"
+CHANNEL_CONFIG = ROOT / "corners" / "crossed_channel.toml"
+CHANNEL = ROOT / "signoff" / "channel.toml"
 SAMPLES = 30
+LOGS = ("run.log", "post.log")
 
 # (bench, figure, log, heading, digits, least, most): a bound of None is not judged here
 SIGNAL = (
@@ -47,6 +54,111 @@ def corners():
         raise TableError(str(error)) from error
 
 
+def channel_corners():
+    """The crossings of corners/crossed_channel.toml, without the channel's own corners."""
+    try:
+        own = config.corner_names(CHANNEL)
+        return [name for name in config.corner_names(CHANNEL_CONFIG) if name not in own]
+    except config.ConfigError as error:
+        raise TableError(str(error)) from error
+
+
+def channel_rows(path=CHANNEL):
+    """The [[spec]] rows of the channel's configuration, in its order."""
+    try:
+        rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"{path}: {error}") from error
+    for row in rows:
+        if "." not in row.get("figure", "") or not row.keys() & {"min", "max"}:
+            raise TableError(f"{path}: row {row.get('name')} needs a figure BENCH.NAME and a bound")
+    return rows
+
+
+def channel_benches(rows):
+    """Each bench that a row names, in order, with the most samples that a row of it asks for."""
+    benches = {}
+    for row in rows:
+        bench = row["figure"].split(".")[0]
+        benches[bench] = max(benches.get(bench, 0), row.get("samples", 0))
+    return benches
+
+
+def printed(folder, name, where):
+    """Every value printed under the name in a run folder's logs."""
+    found = []
+    for log in LOGS:
+        path = folder / log
+        if path.is_file():
+            found += [float(match.group(2)) for match in map(spice.FIGURE.match, path.read_text(errors="replace").splitlines())
+                      if match and match.group(1) == name and _number(match.group(2))]
+    if not found or not all(math.isfinite(number) for number in found):
+        raise TableError(f"{where}: no figure {name} in {folder}")
+    return found
+
+
+def _number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def channel_values(run, row, corner):
+    bench, name = row["figure"].split(".")
+    folder = run / f"{CHANNEL_CONFIG.stem}.sim.{bench}" / "spec" / bench
+    if row.get("samples"):
+        return [number for seed in range(1, row["samples"] + 1)
+                for number in printed(folder / f"{corner}_sample_{seed}", name, f"{row['name']} at {corner} sample {seed}")]
+    return printed(folder / corner, name, f"{row['name']} at {corner}")
+
+
+def channel_label(row):
+    """Heading, limit and digits of a row, from the datasheet's where it has them."""
+    known = {entry[0]: entry for entry in CHANNEL_ROWS}
+    unit = row.get("unit", "")
+    label, digits = (known[row["name"]][1], known[row["name"]][3]) if row["name"] in known else (f"{row['name']} ({unit})", 3)
+    if "min" in row and "max" in row:
+        limit = f"{row['min']:g} to {row['max']:g}"
+    else:
+        limit = f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}"
+    if typical_only(row):
+        limit += " at typical, not judged"
+    elif row.get("stretch"):
+        limit += ", stretch"
+    return label, limit, digits
+
+
+def typical_only(row):
+    return row.get("corners") == ["typical"]
+
+
+def channel_section(run, names, rows, misses):
+    """A row of the table for each channel row, a column for each crossing."""
+    lines = []
+    for row in rows:
+        label, limit, digits = channel_label(row)
+        line = [label, limit]
+        for corner in names:
+            found = channel_values(run, row, corner)
+            least, most = min(found), max(found)
+            if "min" in row and "max" in row:
+                text = f"{_text(least, digits)} to {_text(most, digits)}"
+            else:
+                text = _text(least if "min" in row else most, digits)
+            missed = not typical_only(row) and (least < row.get("min", -math.inf) or most > row.get("max", math.inf))
+            if missed:
+                misses.append(f"{label} at {corner}: {text}")
+            line.append(text + " *" if missed else text)
+        lines.append(line)
+    return table(["Row", "Limit"] + list(names), lines)
+
+
+def _text(number, digits):
+    return f"{0.0 if round(number, digits) == 0 else number:.{digits}f}"
+
+
 def value(run, bench, name, log, corner):
     folder = run / f"crossed.sim.{bench}" / "spec" / bench
     if name == "mismatch":
@@ -58,7 +170,7 @@ def value(run, bench, name, log, corner):
 
 def judged(number, digits, least, most):
     """The figure as text, with an asterisk where it misses its bound."""
-    text = f"{0.0 if round(number, digits) == 0 else number:.{digits}f}"
+    text = _text(number, digits)
     missed = (least is not None and number < least) or (most is not None and number > most)
     return text + " *" if missed else text, missed
 
@@ -76,26 +188,33 @@ def section(run, names, columns, misses):
     return table(["Corner"] + [column[3] for column in columns], rows)
 
 
-def document(run, commit, names=None):
+def document(run, commit, names=None, channel_names=None, rows=None):
     names = names or corners()
-    misses = []
+    channel_names = channel_names or channel_corners()
+    rows = channel_rows() if rows is None else rows
+    misses, channel_misses = [], []
     signal = section(run, names, SIGNAL, misses)
     loop = section(run, names, LOOP, misses)
+    channel = channel_section(run, channel_names, rows, channel_misses)
     text = [
         ".. Generated by scripts/crossed_table.py from the runs of make crossed; do not edit.",
         "",
         "Crossed corners",
         "===============",
         "",
-        f"The figures below come from ``make crossed`` on commit {commit}: each testbench of",
-        "``corners/crossed.toml`` run by ``signoff sim`` at every corner on the extracted cells and top",
-        f"level, without mismatch, and the offset testbench also on {SAMPLES} fixed mismatch seeds at",
-        "every corner. The first four corners are the locked ones; the others cross process,",
-        "supply, temperature and passives. An asterisk marks a figure past the specification's",
-        "bound, or past the design target of 50 mV of sink-gate margin at each end of the OTA",
-        "output range. Noise is held to 1.2 uA and mismatch to 15 mV at every corner here, though",
-        "the specification sets them at slow_hot and at slow_cold; power is bound at typical only",
-        "and is not marked.",
+        f"The figures below come from ``make crossed`` on commit {commit}.",
+        "",
+        "Front end",
+        "---------",
+        "",
+        "Each testbench of ``corners/crossed.toml`` is run by ``signoff sim`` at every corner on the",
+        f"extracted cells and top level, without mismatch, and the offset testbench also on {SAMPLES}",
+        "fixed mismatch seeds at every corner. The first four corners are the locked ones; the others",
+        "cross process, supply, temperature and passives. An asterisk marks a figure past the",
+        "specification's bound, or past the design target of 50 mV of sink-gate margin at each end",
+        "of the OTA output range. Noise is held to 1.2 uA and mismatch to 15 mV at every corner here,",
+        "though the specification sets them at slow_hot and at slow_cold; power is bound at typical",
+        "only and is not marked.",
         "",
         signal,
         loop,
@@ -103,6 +222,25 @@ def document(run, commit, names=None):
         "",
     ]
     text += [f"- {miss}" for miss in misses] if misses else ["- none"]
+    text += [
+        "",
+        "Channel",
+        "-------",
+        "",
+        "Each testbench that a row of ``signoff/channel.toml`` names is run by ``signoff sim`` through",
+        "``corners/crossed_channel.toml`` on the extracted channel, at the crossings of process,",
+        "VDDH, temperature and passives that the channel's own five corners leave out, with VREF at",
+        "0.6 V. A row with mismatch samples is taken over its fixed seeds at every crossing. Every",
+        "row is judged at every crossing, also a row that the channel's configuration sets at one",
+        "other corner, except a row bound at typical only, which is printed and not judged. A row",
+        "with two bounds gives the lowest and highest value, and an asterisk marks a figure past",
+        "its row's bound.",
+        "",
+        channel,
+        "Figures past their bound:",
+        "",
+    ]
+    text += [f"- {miss}" for miss in channel_misses] if channel_misses else ["- none"]
     return "\n".join(text) + "\n"
 
 
@@ -110,12 +248,25 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="tables of the crossed-corner runs")
     parser.add_argument("--commit")
     parser.add_argument("--corners", action="store_true", help="print the corner names, with commas between them")
+    parser.add_argument("--channel-corners", action="store_true", help="print the channel's crossings, with commas between them")
+    parser.add_argument("--channel-benches", action="store_true", help="print each bench that a channel row names and its samples")
     parser.add_argument("--run", default=str(ROOT / "build" / "signoff"))
     parser.add_argument("--output", default=str(ROOT / "doc" / "crossed.rst"))
     args = parser.parse_args(argv)
-    if args.corners:
-        print(",".join(corners()))
-        return 0
+    try:
+        if args.corners:
+            print(",".join(corners()))
+            return 0
+        if args.channel_corners:
+            print(",".join(channel_corners()))
+            return 0
+        if args.channel_benches:
+            for bench, samples in channel_benches(channel_rows()).items():
+                print(bench, samples)
+            return 0
+    except TableError as error:
+        print(f"crossed_table: {error}", file=sys.stderr)
+        return 1
     if not args.commit:
         parser.error("--commit is required")
     try:

@@ -194,7 +194,11 @@ and `doc/datasheet.rst` describes them.
 process, supply, temperature and passives (`corners/crossed.toml`), and
 `doc/crossed.rst` records what it gave, misses included. On commit b379990
 every row of the specification held at all 25 corners, and the only figures
-past their bound are the sink-gate margins listed below.
+past their bound are the sink-gate margins listed below. It also runs the
+testbench of every row of `signoff/channel.toml` at the eight crossings that
+the channel's five corners leave out (`corners/crossed_channel.toml`, which
+includes the channel's configuration for its testbenches and rows). That part
+has not been run in full yet, so `doc/crossed.rst` holds no channel figures.
 
 The planted faults are caught: `rf_width` (the TIA feedback resistor entered
 and drawn at half width) fails the bandwidth row and moves the model's Zt0,
@@ -295,7 +299,7 @@ export PATH=$PWD/build/venv/bin:$PATH
 | `make layout-png` | regenerates the layout pictures `doc/layout_CELL.png` |
 | `make model` | compiles `model/frontend.va` and `model/channel.va` into `build/model/` with OpenVAF |
 | `make wander` | 2^18 bits of PRBS31 through the front end's model and through the channel's at every corner, written to `doc/wander.rst` and `doc/wander_channel.rst` |
-| `make crossed` | the block testbenches at the 25 corners of `corners/crossed.toml`, the offset with 30 mismatch seeds, written to `doc/crossed.rst` (outside CI, about 35 minutes on 8 cores) |
+| `make crossed` | the block testbenches at the 25 corners of `corners/crossed.toml`, the offset with 30 mismatch seeds, and the testbenches of every channel row at the 8 crossings of `corners/crossed_channel.toml`, written to `doc/crossed.rst` (outside CI, the front end's part about 35 minutes on 8 cores) |
 | `make plots` | the datasheet's curves `doc/plot_*.png`, from the run folders of `signoff run signoff/frontend.toml`, `signoff run signoff/channel.toml` and `make supply-before` |
 | `make supply-before` | the `psrr` testbench at every corner on commit 4f9b032, before the local supplies, in `build/before` (for the supply plot) |
 | `make pattern` | regenerates the PRBS7 source `benches/prbs7_data.inc` |
@@ -379,5 +383,5 @@ another offset.
 - `doc/design_review.rst`: the findings of the design review (B2 to B5, P1, G1 and G3 for the channel) and what covers each, and the planted faults.
 - `doc/failures.rst`: design failures met while sizing, with cause and fix.
 - `doc/sink_range.rst`: sink gate voltage against the OTA output range at the four locked corners.
-- `doc/crossed.rst`: the block testbenches at the crossed corners, with the sink margins there, written by `scripts/crossed_table.py` through `make crossed`.
+- `doc/crossed.rst`: the block testbenches at the crossed corners, with the sink margins there, and the channel's rows at its crossings, written by `scripts/crossed_table.py` through `make crossed`.
 - `doc/layout_CELL.png`: the drawn cells and the top cell, written by `scripts/layout_png.py` through `make layout-png`.
