@@ -1,8 +1,8 @@
-#!/bin/sh
-# One configuration's signoff run for make signoff, as
-# scripts/signoff_run.sh CONFIG LOGS CORES, from the project's root. The log goes to
-# LOGS/NAME.log, ending in the run's wall and CPU minutes, and its exit code to
-# LOGS/NAME.status.
+#!/usr/bin/env bash
+# make signoff's run of one configuration, from the project's root:
+# scripts/signoff_run.sh CONFIG LOGS CORES writes LOGS/NAME.log, which ends in the
+# run's wall and CPU minutes, and LOGS/NAME.status
+set -o pipefail
 config=$1
 logs=$2
 cores=$3
@@ -21,7 +21,7 @@ if grep -q '^\[\[fault\]\]' "$config"; then
   copy=$parent/$(basename "$root")
   mkdir "$copy"
   if ! tar -C "$root" --exclude=./.git --exclude=./build/venv --exclude=./build/signoff \
-      --exclude=./build/signoff-logs -cf - . | tar -C "$copy" -xf -; then
+      --exclude=./build/signoff-logs --exclude=__pycache__ -cf - . | tar -C "$copy" -xf -; then
     echo "signoff_run: $config could not be copied to $copy" > "$log"
     exit 1
   fi
