@@ -532,7 +532,10 @@ fast_hot    ff       1.50        100       bcs
 ==========  =======  ==========  ========  =================
 
 fast_cold sets the dropout, with the highest load at the lowest VDDH, and
-fast_hot the leakage and the power. The rows and their figures are in
+fast_hot the leakage and the power. ``make crossed`` runs every channel row
+outside CI at eight crossings of process, VDDH, temperature and passives
+besides these (``corners/crossed_channel.toml``), for ``doc/crossed.rst``.
+The rows and their figures are in
 `Channel rows`_, the power from VDDH beside the front end's own in `Channel
 power`_, and the drawn cells in `Channel cells`_.
 
