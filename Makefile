@@ -30,21 +30,26 @@ pytest:
 # Every configuration joins one pool, longest first, each into its own log, and a
 # configuration with faults runs in a copy of the project with its build
 # (scripts/signoff_run.sh). signoff runs a configuration's corners, benches and fault
-# copies side by side on as many cores as -j gives it, so two runs of four cores each
-# fill the 8 cores without oversubscribing them. The channel then keeps half of the
-# machine from the start while the others pass through the other half. The logs are
-# printed in order, and the target fails if any run does.
+# copies side by side on as many cores as -j gives it, so the cores of the runs in the
+# pool add up to the machine's 8, to use it without oversubscribing it. In .ci/run on
+# beabf2c the channel took about two thirds of the CPU time and kept eight simulations
+# busy for 13 of its 20 minutes, so it gets six cores and the others pass one after
+# another through the remaining two. The logs are printed in order, and the target
+# fails if any run does.
 SIGNOFF_JOBS ?= 2
-SIGNOFF_CORES ?= 4
+SIGNOFF_CORES ?= 2
+CHANNEL_CORES ?= 6
 LONGEST := channel frontend frontend_top s2d bias
 POOL := $(foreach name,$(LONGEST),$(filter signoff/$(name).toml,$(CONFIGS))) \
   $(filter-out $(patsubst %,signoff/%.toml,$(LONGEST)),$(CONFIGS))
+POOL_CORES := $(foreach config,$(POOL),$(config) \
+  $(if $(filter signoff/channel.toml,$(config)),$(CHANNEL_CORES),$(SIGNOFF_CORES)))
 
 signoff:
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	@rm -rf build/signoff-logs && mkdir -p build/signoff-logs
-	@printf '%s\n' $(POOL) | xargs -P $(SIGNOFF_JOBS) -I CONFIG \
-	  scripts/signoff_run.sh CONFIG $(CURDIR)/build/signoff-logs $(SIGNOFF_CORES) || true
+	@printf '%s %s\n' $(POOL_CORES) | xargs -P $(SIGNOFF_JOBS) -L 1 \
+	  scripts/signoff_run.sh $(CURDIR)/build/signoff-logs || true
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "signoff run $$config"; cat build/signoff-logs/$$name.log; \

@@ -1,10 +1,10 @@
 #!/usr/bin/env bash
 # make signoff's run of one configuration, from the project's root:
-# scripts/signoff_run.sh CONFIG LOGS CORES writes LOGS/NAME.log, which ends in the
+# scripts/signoff_run.sh LOGS CONFIG CORES writes LOGS/NAME.log, which ends in the
 # run's wall and CPU minutes, and LOGS/NAME.status
 set -o pipefail
-config=$1
-logs=$2
+logs=$1
+config=$2
 cores=$3
 name=$(basename "$config" .toml)
 root=$(pwd)

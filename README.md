@@ -292,7 +292,7 @@ export PATH=$PWD/build/venv/bin:$PATH
 | Command | What it does |
 |---|---|
 | `make sim` | every testbench at the typical corner through `signoff sim`, then the table of results (`CORNER=slow_cold` for another corner) |
-| `make test` | the models, the Python tests, the layouts, the LEFs and the joined extractions, then `signoff run` on each configuration in `signoff/`, two at a time on four cores each and longest first, a configuration with planted faults in a copy of the project and its build of its own, each into `build/signoff-logs/` with its wall and CPU minutes and printed in order |
+| `make test` | the models, the Python tests, the layouts, the LEFs and the joined extractions, then `signoff run` on each configuration in `signoff/`, two at a time and longest first, the channel on six cores and the others one after another on two, a configuration with planted faults in a copy of the project and its build of its own, each into `build/signoff-logs/` with its wall and CPU minutes and printed in order |
 | `make layout` | builds `build/gds/CELL.gds` from each script in `layout/`, the top cell `frontend` last |
 | `make views` | builds the LEF abstracts `build/lef/frontend.lef` and `build/lef/channel.lef` from their GDS (not committed) |
 | `make extracted` | extracts the front end and the channel with Magic (`signoff extract extraction/CELL.toml CELL`) and joins their parallel fingers into `build/extracted/CELL_joined.spice` |
