@@ -27,23 +27,29 @@ test: model pytest layout views extracted signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The configurations without planted faults run four at a time, each into its own
-# log. Those with faults run after them, one at a time, because a fault check copies
-# the project with its build folder, which must not change under it. The logs are
-# printed in order, and the target fails if any run does.
-SIGNOFF_JOBS ?= 4
-FAULTED := $(shell grep -l '^\[\[fault\]\]' $(CONFIGS))
-PLAIN := $(filter-out $(FAULTED),$(CONFIGS))
+# Every configuration joins one pool, longest first, each into its own log, and a
+# configuration with faults runs in a copy of the project with its build
+# (scripts/signoff_run.sh). signoff runs a configuration's corners, benches and fault
+# copies side by side on as many cores as -j gives it, so the cores of the runs in the
+# pool add up to the machine's 8, to use it without oversubscribing it. In .ci/run on
+# beabf2c the channel took about two thirds of the CPU time and kept eight simulations
+# busy for 13 of its 20 minutes, so it gets six cores and the others pass one after
+# another through the remaining two. The logs are printed in order, and the target
+# fails if any run does.
+SIGNOFF_JOBS ?= 2
+SIGNOFF_CORES ?= 2
+CHANNEL_CORES ?= 6
+LONGEST := channel frontend frontend_top s2d bias
+POOL := $(foreach name,$(LONGEST),$(filter signoff/$(name).toml,$(CONFIGS))) \
+  $(filter-out $(patsubst %,signoff/%.toml,$(LONGEST)),$(CONFIGS))
+POOL_CORES := $(foreach config,$(POOL),$(config) \
+  $(if $(filter signoff/channel.toml,$(config)),$(CHANNEL_CORES),$(SIGNOFF_CORES)))
 
 signoff:
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	@rm -rf build/signoff-logs && mkdir -p build/signoff-logs
-	@printf '%s\n' $(PLAIN) | xargs -P $(SIGNOFF_JOBS) -I CONFIG sh -c \
-	  'name=$$(basename CONFIG .toml); signoff run CONFIG > build/signoff-logs/$$name.log 2>&1; echo $$? > build/signoff-logs/$$name.status'
-	@for config in $(FAULTED); do \
-	  name=$$(basename $$config .toml); \
-	  signoff run $$config > build/signoff-logs/$$name.log 2>&1; echo $$? > build/signoff-logs/$$name.status; \
-	done
+	@printf '%s %s\n' $(POOL_CORES) | xargs -P $(SIGNOFF_JOBS) -L 1 \
+	  scripts/signoff_run.sh $(CURDIR)/build/signoff-logs || true
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "signoff run $$config"; cat build/signoff-logs/$$name.log; \
@@ -122,17 +128,27 @@ wander: model
 	$(PYTHON) -m kimtia.wander
 	$(PYTHON) -m kimtia.wander --design channel
 
-# the block testbenches at the crossed corners of corners/crossed.toml, outside CI,
-# with 30 mismatch seeds for the offset; doc/crossed.rst names the commit it ran on.
-# signoff sim exits non-zero when a row is missed, so the runs go on and the table
-# marks each miss; the table writer fails where a run left no figure.
+# the block testbenches at the crossed corners of corners/crossed.toml, with 30 mismatch
+# seeds for the offset, and every bench that a channel row names at the crossings of
+# corners/crossed_channel.toml, with the samples that its rows ask for, all outside CI;
+# doc/crossed.rst names the commit it ran on. signoff sim exits non-zero when a row is
+# missed, so the runs go on and the table marks each miss; the table writer fails where
+# a run left no figure.
 CROSSED_BENCHES := ac noise eye function offset loop startup replica range
 
-crossed: layout
+crossed: layout extracted model
 	@corners=$$($(PYTHON) scripts/crossed_table.py --corners) || exit 1; \
 	for bench in $(CROSSED_BENCHES); do \
 	  samples=0; [ $$bench = offset ] && samples=30; \
 	  signoff sim corners/crossed.toml $$bench --corner $$corners --samples $$samples || \
+	    echo "crossed: $$bench missed a row or failed a run"; \
+	done
+	@corners=$$($(PYTHON) scripts/crossed_table.py --channel-corners) || exit 1; \
+	benches=$$($(PYTHON) scripts/crossed_table.py --channel-benches) || exit 1; \
+	set -- $$benches; \
+	while [ $$# -gt 1 ]; do \
+	  bench=$$1; samples=$$2; shift 2; \
+	  signoff sim corners/crossed_channel.toml $$bench --corner $$corners --samples $$samples || \
 	    echo "crossed: $$bench missed a row or failed a run"; \
 	done
 	$(PYTHON) scripts/crossed_table.py --commit $$(git rev-parse --short HEAD)

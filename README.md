@@ -194,7 +194,11 @@ and `doc/datasheet.rst` describes them.
 process, supply, temperature and passives (`corners/crossed.toml`), and
 `doc/crossed.rst` records what it gave, misses included. On commit b379990
 every row of the specification held at all 25 corners, and the only figures
-past their bound are the sink-gate margins listed below.
+past their bound are the sink-gate margins listed below. It also runs the
+testbench of every row of `signoff/channel.toml` at the eight crossings that
+the channel's five corners leave out (`corners/crossed_channel.toml`, which
+includes the channel's configuration for its testbenches and rows). That part
+has not been run in full yet, so `doc/crossed.rst` holds no channel figures.
 
 The planted faults are caught: `rf_width` (the TIA feedback resistor entered
 and drawn at half width) fails the bandwidth row and moves the model's Zt0,
@@ -288,14 +292,14 @@ export PATH=$PWD/build/venv/bin:$PATH
 | Command | What it does |
 |---|---|
 | `make sim` | every testbench at the typical corner through `signoff sim`, then the table of results (`CORNER=slow_cold` for another corner) |
-| `make test` | the models, the Python tests, the layouts, the LEFs and the joined extractions, then `signoff run` on each configuration in `signoff/`: four at a time for those without planted faults, then those with faults one at a time, each into `build/signoff-logs/` and printed in order |
+| `make test` | the models, the Python tests, the layouts, the LEFs and the joined extractions, then `signoff run` on each configuration in `signoff/`, two at a time and longest first, the channel on six cores and the others one after another on two, a configuration with planted faults in a copy of the project and its build of its own, each into `build/signoff-logs/` with its wall and CPU minutes and printed in order |
 | `make layout` | builds `build/gds/CELL.gds` from each script in `layout/`, the top cell `frontend` last |
 | `make views` | builds the LEF abstracts `build/lef/frontend.lef` and `build/lef/channel.lef` from their GDS (not committed) |
 | `make extracted` | extracts the front end and the channel with Magic (`signoff extract extraction/CELL.toml CELL`) and joins their parallel fingers into `build/extracted/CELL_joined.spice` |
 | `make layout-png` | regenerates the layout pictures `doc/layout_CELL.png` |
 | `make model` | compiles `model/frontend.va` and `model/channel.va` into `build/model/` with OpenVAF |
 | `make wander` | 2^18 bits of PRBS31 through the front end's model and through the channel's at every corner, written to `doc/wander.rst` and `doc/wander_channel.rst` |
-| `make crossed` | the block testbenches at the 25 corners of `corners/crossed.toml`, the offset with 30 mismatch seeds, written to `doc/crossed.rst` (outside CI, about 35 minutes on 8 cores) |
+| `make crossed` | the block testbenches at the 25 corners of `corners/crossed.toml`, the offset with 30 mismatch seeds, and the testbenches of every channel row at the 8 crossings of `corners/crossed_channel.toml`, written to `doc/crossed.rst` (outside CI, the front end's part about 35 minutes on 8 cores) |
 | `make plots` | the datasheet's curves `doc/plot_*.png`, from the run folders of `signoff run signoff/frontend.toml`, `signoff run signoff/channel.toml` and `make supply-before` |
 | `make supply-before` | the `psrr` testbench at every corner on commit 4f9b032, before the local supplies, in `build/before` (for the supply plot) |
 | `make pattern` | regenerates the PRBS7 source `benches/prbs7_data.inc` |
@@ -323,7 +327,7 @@ capacitance, and each output carries the sampler's 100 fF.
 |---|---|---|
 | `ac` | AC at means of 0, 100 and 200 uA | zt_dbohm (100 MHz), bw_ghz, hp_khz, tia_peaking_db, tia_peaking_hf_db (above 100 MHz) |
 | `noise` | .noise at 200 uA, 1 kHz to 2 GHz, over the mid-band transimpedance, then the devices' integrated noise summed by group (`kimtia/noise_groups.py`) | in_rms_ua, onoise_total_uv, zt_ohm, in_GROUP_ua, poly_resistors, silent_poly_resistors |
-| `eye` | PRBS7 on a 100 uA mean, one settling period and two judged ones | eye_mv, errors, power_mw, op_offset_mv |
+| `eye` | PRBS7 on a 100 uA mean, one settling period and one judged period of 127 bits | eye_mv, errors, power_mw, op_offset_mv |
 | `function` | the same pattern on 20 and 180 uA means | errors, eye_min_mv, op_offset_mv_20u, op_offset_mv_180u |
 | `offset` | operating points from 0 to 200 uA in 25 uA steps, and the output common-mode level (OUTP + OUTN)/2 at 0, 100 and 200 uA | offset_mv, out_cm_mv_0u, out_cm_mv_100u, out_cm_mv_200u |
 | `loop` | return ratio through a probe between the OTA output and the sink gate, at 0, 100 and 200 uA, on `frontend_open`, a wrapper of the extracted leaf cells without the top-level routes | pm_deg, crossover_khz |
@@ -379,5 +383,5 @@ another offset.
 - `doc/design_review.rst`: the findings of the design review (B2 to B5, P1, G1 and G3 for the channel) and what covers each, and the planted faults.
 - `doc/failures.rst`: design failures met while sizing, with cause and fix.
 - `doc/sink_range.rst`: sink gate voltage against the OTA output range at the four locked corners.
-- `doc/crossed.rst`: the block testbenches at the crossed corners, with the sink margins there, written by `scripts/crossed_table.py` through `make crossed`.
+- `doc/crossed.rst`: the block testbenches at the crossed corners, with the sink margins there, and the channel's rows at its crossings, written by `scripts/crossed_table.py` through `make crossed`.
 - `doc/layout_CELL.png`: the drawn cells and the top cell, written by `scripts/layout_png.py` through `make layout-png`.
