@@ -354,6 +354,8 @@ own, so the VDDH current is the channel's alone.
 | `channel_overload` | PRBS7 at full extinction, 0 to 400 uA on a 200 uA mean | errors, eye_400u_mv |
 | `gmzt_margin` | return ratio of the gain stage's offset loop through a probe between its integrator and the injection pair, at 0, 100 and 200 uA, on `channel_stage_open` | pm_deg, crossover_khz |
 | `gmzt_power` | operating point of the gain stage's cells alone on 1.15 V, driven by the front end on a supply of its own | power_mw, stage_ma |
+| `gmzt_rail_loop` | return ratio of the stage rail (`gmzt_rail`) with the stage, its replicas and reference string on it, through probes in antiphase at both sense inputs of its amplifier, at 0, 100 and 200 uA (no row) | pm_deg, crossover_mhz, vst_v, dropout_v, rail_ua, error_mv |
+| `gmzt_rail_ceiling` | the same rail with EN tied to VDDH on 1 us and 10 us ramps and on an EN toggle, beside a copy whose sense inputs are both on the high replica (no row) | vst_peak_v, limit_v, settle_error_pct, off_na |
 | `channel_budget` | command testbench: the `channel_noise`, `channel_eye` and `channel_offset` decks at one corner, into the error budget | sensitivity_dbm, noise_uv, zt_ohm, eye_mv, isi, offset_mv |
 | `channel_fit` | command testbench: block runs of the front end and the gain stage on 1.15 V at a 100 uA mean (`channel_model_blocks`, `channel_model_coupling`), the fit of the channel's model, and the compiled model beside the channel in AC | bw_error_pct, zt0_dbohm, stage_gain_db, stage_f0_ghz, stage_q, couple_khz, trim_khz, corner_sum_khz |
 
