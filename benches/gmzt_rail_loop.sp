@@ -2,23 +2,7 @@ kimtiafrontend gmzt_rail_loop: the stage rail's loop gain with the stage and its
 
 .include circuits/frontend.sp
 .include circuits/ldo.sp
-.include circuits/gmzt_bias.sp
-.include circuits/gmzt_replica.sp
-
-* the stage on its rail with the amplifier's sense inputs brought out; the rail's own
-* current is what enters through vrail less what leaves through vload
-.subckt rail_open VDDH VSS VREF EN IN IBIAS OUTP OUTN SENSEHI_AMP SENSEHI_REP SENSELO_AMP SENSELO_REP VST
-vrail VDDH railsupply 0
-vload railout VST 0
-xldo VDDH VSS VREF EN IBIAS vdd ldo
-xfe vdd VSS IN IBIAS fe_outp fe_outn frontend
-xrail railsupply VSS VREF EN IBIAS SENSEHI_AMP SENSELO_AMP taphi taplo railout gmzt_rail
-xbias vdd VSS IBIAS vm inhi inlo taphi taplo gmzt_bias
-xreplica VST vdd VSS IBIAS inhi inlo SENSEHI_REP SENSELO_REP gmzt_replica
-xgm VST VSS fe_outp fe_outn ztinp ztinn vm gmzt_gm
-xzt VST VSS ztinp ztinn OUTP OUTN gmzt_zt
-xloop vdd VSS OUTP OUTN IBIAS ctrl ctrl ztinp ztinn gmzt_loop
-.ends rail_open
+.include circuits/channel.sp
 
 vddh VDDH 0 {vdd}
 vref VREF 0 {vref}
@@ -31,10 +15,11 @@ vcathode CATHODE 0 {vdd}
 iphoto CATHODE IN dc 0
 cjunction IN CATHODE 150f
 cpad IN 0 100f
-xch VDDH 0 VREF EN IN IBIAS OUTP OUTN SENSEHI_AMP SENSEHI_REP SENSELO_AMP SENSELO_REP VST rail_open
+xch VDDH 0 VREF EN IN IBIAS OUTP OUTN SENSEHI_REP SENSEHI_AMP SENSELO_REP SENSELO_AMP channel_rail_open
 csamplep OUTP 0 100f
 csamplen OUTN 0 100f
 
+* channel_rail_open joins the extracted cells without the channel's top-level routes.
 * Both sense inputs are broken, driven in antiphase. With SENSEHI alone broken, SENSELO
 * still returns the replicas' common mode, which the amplifier rejects only against
 * SENSEHI, and the ratio at one input shows a loop that is not there. The inputs are
@@ -47,7 +32,6 @@ set pm_least = 1e30
 set crossover_most = 0
 set dropout_least = 1e30
 set vst_most = 0
-set rail_most = 0
 set error_most = 0
 set wr_singlescale
 set wr_vecnames
@@ -55,21 +39,16 @@ set wr_vecnames
 foreach mean 0 100u 200u
   alter iphoto dc = $mean
   op
-  let vst = v(vst)
-  let dropout = v(vddh) - v(vst)
-  let rail_ua = (i(v.xch.vrail) - i(v.xch.vload)) * 1e6
-  let load_ma = i(v.xch.vload) * 1e3
-  let error_mv = (v(sensehi_rep) - v(senselo_rep) - v(xch.taphi) + v(xch.taplo)) * 1000
+  let vst = v(xch.vst)
+  let dropout = v(vddh) - vst
+  let error_mv = (v(sensehi_rep) - v(senselo_rep) - v(xch.xstage.taphi) + v(xch.xstage.taplo)) * 1000
   let error_size = abs(error_mv)
-  echo "at $mean: vst_v $&vst dropout_v $&dropout load_ma $&load_ma rail_ua $&rail_ua error_mv $&error_mv"
+  echo "at $mean: vst_v $&vst dropout_v $&dropout error_mv $&error_mv"
   if dropout < $dropout_least
     set dropout_least = "$&dropout"
   end
   if vst > $vst_most
     set vst_most = "$&vst"
-  end
-  if rail_ua > $rail_most
-    set rail_most = "$&rail_ua"
   end
   if error_size > $error_most
     set error_most = "$&error_size"
@@ -109,7 +88,6 @@ echo "pm_deg = $pm_least"
 echo "crossover_mhz = $crossover_most"
 echo "vst_v = $vst_most"
 echo "dropout_v = $dropout_least"
-echo "rail_ua = $rail_most"
 echo "error_mv = $error_most"
 .endc
 .end

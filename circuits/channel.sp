@@ -23,10 +23,10 @@ xfe vdd VSS IN IBIAS fe_outp fe_outn frontend
 xstage VDDH vdd VSS VREF EN fe_outp fe_outn IBIAS OUTP OUTN vst CTRL_OTA CTRL_INJ gmzt_open
 .ends channel_stage_open
 
-* the rail's loop brought out between the replica and the amplifier, for the
+* the rail's loop brought out between the replicas and the amplifier, for the
 * gmzt_rail_loop bench
-.subckt channel_rail_open VDDH VSS VREF EN IN IBIAS OUTP OUTN SENSE_REPLICA SENSE_RAIL
+.subckt channel_rail_open VDDH VSS VREF EN IN IBIAS OUTP OUTN SENSEHI_REPLICA SENSEHI_RAIL SENSELO_REPLICA SENSELO_RAIL
 xldo VDDH VSS VREF EN IBIAS vdd ldo
 xfe vdd VSS IN IBIAS fe_outp fe_outn frontend
-xstage VDDH vdd VSS VREF EN fe_outp fe_outn IBIAS OUTP OUTN vst SENSE_REPLICA SENSE_RAIL gmzt_rail_open
+xstage VDDH vdd VSS VREF EN fe_outp fe_outn IBIAS OUTP OUTN vst SENSEHI_REPLICA SENSEHI_RAIL SENSELO_REPLICA SENSELO_RAIL gmzt_rail_open
 .ends channel_rail_open
