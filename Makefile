@@ -66,7 +66,7 @@ build/gds/%.gds: layout/%.py
 # the top levels place the drawn cells from their own GDS
 FRONTEND_CELLS := tia tia_replica supply_filter lowpass dcoc_ota dcoc_sink bias s2d
 LDO_CELLS := ldo_amp ldo_pass ldo_decap ldo_divider ldo_hold
-STAGE_CELLS := gmzt_gm gmzt_zt gmzt_loop gmzt_replica gmzt_bias
+STAGE_CELLS := gmzt_gm gmzt_zt gmzt_loop gmzt_replica gmzt_bias gmzt_rail
 build/gds/frontend.gds: $(addprefix build/gds/,$(addsuffix .gds,$(FRONTEND_CELLS)))
 build/gds/channel.gds: $(addprefix build/gds/,$(addsuffix .gds,frontend $(LDO_CELLS) $(STAGE_CELLS)))
 

@@ -19,8 +19,9 @@ VIA2 = layout.layer(29, 0)
 VIA3 = layout.layer(49, 0)
 VIA4 = layout.layer(66, 0)
 TOPMETAL1 = layout.layer(126, 0)
+TOPMETAL2 = layout.layer(134, 0)
 LAYERS = {"Metal1": METAL1, "Metal2": METAL2, "Metal3": METAL3, "Metal4": METAL4, "Metal5": METAL5,
-          "TopMetal1": TOPMETAL1}
+          "TopMetal1": TOPMETAL1, "TopMetal2": TOPMETAL2}
 CUTS = {("Metal1", "Metal2"): VIA1, ("Metal2", "Metal3"): VIA2, ("Metal3", "Metal4"): VIA3,
         ("Metal4", "Metal5"): VIA4}
 ORDER = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
@@ -70,10 +71,11 @@ def via(bottom, top_layer, x1, y1, x2, y2):
 
 
 def stack(bottom, top_layer, x, y, columns=2, rows=2):
-    """The kit's via stack centred on x, y, for the thick top metal."""
+    """The kit's via stack centred on x, y, for the thick top metals."""
     cell = layout.create_cell("via_stack", "SG13_dev", {"b_layer": bottom, "t_layer": top_layer,
                                                          "vn_columns": columns, "vn_rows": rows,
-                                                         "vt1_columns": 2, "vt1_rows": 2})
+                                                         "vt1_columns": 2, "vt1_rows": 2,
+                                                         "vt2_columns": 2, "vt2_rows": 2})
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
 
 
@@ -89,6 +91,17 @@ def label(layer, name, x, y):
 
 def track(y, x1, x2):
     box("Metal2", x1 - 0.2, y - 0.2, x2 + 0.2, y + 0.2)
+
+
+def run(y, x1, x2):
+    box("Metal3", min(x1, x2) - 0.2, y - 0.2, max(x1, x2) + 0.2, y + 0.2)
+
+
+def lane(x, y1, y2):
+    """A metal4 line from y1 to y2 with a via onto metal3 at each end."""
+    box("Metal4", x - 0.2, min(y1, y2) - 0.2, x + 0.2, max(y1, y2) + 0.2)
+    for y in (y1, y2):
+        via("Metal3", "Metal4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
 def drop(x, y1, y2, width=0.4, upper=True):
@@ -112,7 +125,7 @@ DIVIDER_X = 166.8
 DIVIDER = (67.0, 70.6)
 HOLD_X = PASS_X
 HOLD_Y = ROW + PASS[1] + 0.6
-RIGHT_EDGE = DIVIDER_X + DIVIDER[0]
+DIVIDER_RIGHT = DIVIDER_X + DIVIDER[0]
 
 leaf("frontend", 0.0, 0.0)
 leaf("ldo_decap", DECAP_X, ROW)
@@ -168,11 +181,11 @@ box("Metal4", -9.0, 61.0, -7.6, ROW + 0.5)
 
 # vss: the bus under the row, joined to each cell's rail
 track_start = 60.0
-box("Metal2", track_start, VSS_BUS[0], RIGHT_EDGE, VSS_BUS[1])
+box("Metal2", track_start, VSS_BUS[0], DIVIDER_RIGHT, VSS_BUS[1])
 box("Metal2", track_start, VSS_BUS[0], decap_vdd[0] - 0.9, ROW + 0.5)
 box("Metal2", pass_vss[0], VSS_BUS[0], pass_vss[1], ROW + 0.5)
 box("Metal2", AMP_X, VSS_BUS[0], amp_right, ROW + 0.6)
-box("Metal2", DIVIDER_X, VSS_BUS[0], RIGHT_EDGE, ROW + 0.6)
+box("Metal2", DIVIDER_X, VSS_BUS[0], DIVIDER_RIGHT, ROW + 0.6)
 
 # vddh: pass strip over to the amplifier's rail, and up to the top edge as the port
 vddh_rail = (ROW + AMP[1] - 1.4, ROW + AMP[1])
@@ -195,13 +208,12 @@ track(GATE_Y, pass_gate, OUT_X)
 box("Metal3", pass_gate - 0.5, GATE_Y - 0.2, pass_gate + 0.5, ROW + 0.5)
 via("Metal2", "Metal3", pass_gate - 0.5, GATE_Y - 0.2, pass_gate + 0.5, GATE_Y + 0.2)
 
-# en: right edge to the pass device and the amplifier
+# en: along the channel to the pass device and the amplifier
 en_y = ROW + 1.98
 track(en_y, amp_right - 0.5, EN_X)
 drop(EN_X, en_y, EN_Y)
 drop(pass_en, ROW + 0.3, EN_Y, width=0.5)
-track(EN_Y, pass_en, RIGHT_EDGE - 0.2)
-pin("Metal2", METAL2_PIN, "EN", RIGHT_EDGE - 1.0, EN_Y - 0.2, RIGHT_EDGE, EN_Y + 0.2)
+track(EN_Y, pass_en, DIVIDER_RIGHT)
 
 # fb: amplifier to the divider across the right gap
 fb_amp_y = ROW + 6.4
@@ -256,16 +268,16 @@ ibias_y = ROW + 3.4
 drop(IBIAS_X, ibias_y, IBIAS_Y)
 track(ibias_y, IBIAS_X, AMP_X + 0.5)
 
-# ports on the front end's own pins, vref on the divider's
+# ports on the front end's own pins
 pin("Metal2", METAL2_PIN, "IN", -9.0, 4.9, -8.4, 5.3)
 pin("Metal2", METAL2_PIN, "IBIAS", *IBIAS_PIN)
 pin("Metal3", METAL3_PIN, "VSS", -8.6, -2.7, -7.6, -1.5)
-pin("Metal2", METAL2_PIN, "VREF", RIGHT_EDGE - 1.0, ROW + 4.8, RIGHT_EDGE, ROW + 5.8)
 
 # gain stage
 # The transimpedance cell sits at the bottom right with its outputs on the bottom edge,
 # the transconductor above it, and the offset loop above the ldo's amplifier, mirrored
-# so that its sense and vdd pins face the bus that runs down to the stage.
+# so that its sense and vdd pins face the bus that runs down to the stage. The stage's
+# own rail, its replicas and their bias cell stand in a column right of the stage.
 STAGE_X = 184.52
 ZT_Y = -35.0
 GM_Y = ZT_Y + 17.0
@@ -302,15 +314,12 @@ box("Metal3", 183.1, GM_Y + 2.0, at_stage(1.0), GM_Y + 2.5)
 via("Metal2", "Metal3", 183.9, 14.7, 184.3, 15.4)
 box("Metal3", 183.9, GM_Y + 3.0, 184.3, 15.4)
 box("Metal3", 183.9, GM_Y + 3.0, at_stage(1.0), GM_Y + 3.5)
+label("Metal2", "fe_outp", 150.0, 12.35)
+label("Metal2", "fe_outn", 150.0, 15.05)
 
 # vdd: thick top metal from the channel's strip east above the stage
 VDD_BAR = (49.6, 58.6)
 box("TopMetal1", STRIP[1] - 0.5, VDD_BAR[0], 230.5, VDD_BAR[1])
-STAGE_VDD = (at_stage(44.0), at_stage(44.7))
-stack("Metal4", "TopMetal1", sum(STAGE_VDD) / 2, VDD_BAR[0] + 1.9)
-box("Metal4", STAGE_VDD[0], ZT_Y + 10.2, STAGE_VDD[1], VDD_BAR[0] + 2.9)
-for y in (ZT_Y, GM_Y):
-    via("Metal1", "Metal4", STAGE_VDD[0], y + 10.3, STAGE_VDD[1], y + 11.1)
 
 # vss: from the ota's rail above down the stage's right edge
 STAGE_VSS = (at_stage(47.9), at_stage(48.6))
@@ -385,6 +394,165 @@ for x in (ctrl_ota, ctrl_inj):
     via("Metal2", "Metal3", x, 170.8, x + 0.4, 171.2)
 box("Metal2", ctrl_ota, 170.8, ctrl_inj + 0.4, 171.2)
 label("Metal2", "ctrl", ctrl_ota + 0.2, 171.0)
+
+# rail column
+# The replicas sit beside the transimpedance cell on its rows, so that their vss and vst
+# rails continue the stage's, with the rail above them and the bias cell on top. The
+# rail is mirrored to bring its vst column to the gap beside the stage and its other
+# ports to the column's right side. Lines from the bias cell to the transconductor and
+# the replicas run down the gap on metal4, and the rail's lines, vss, ibias, en and vref
+# down the right side.
+COLUMN_X = 240.0
+REPLICA_Y = ZT_Y
+RAIL_Y = REPLICA_Y + 21.4
+RAIL = (50.4, 94.94)
+BIAS_Y = RAIL_Y + RAIL[1] + 1.2
+BIAS_TOP = BIAS_Y + 23.0
+REPLICA_WIDTH = 60.6
+BIAS_WIDTH = 57.6
+RIGHT_EDGE = COLUMN_X + 67.5
+
+leaf("gmzt_replica", COLUMN_X, REPLICA_Y)
+leaf("gmzt_rail", COLUMN_X, RAIL_Y, flip=True)
+leaf("gmzt_bias", COLUMN_X, BIAS_Y)
+
+
+def at_column(x):
+    return COLUMN_X + x
+
+
+def at_rail(y):
+    return RAIL_Y + y
+
+
+# the rail's ports on its mirrored edge, from its own bottom
+RAIL_PORTS = {"en": 45.95, "ibias": 46.75, "vref": 49.95, "taplo": 60.65, "senselo": 61.45, "taphi": 62.25,
+              "sensehi": 63.05}
+RAIL_VST = 2.32
+RAIL_VDDH = 94.2
+GAP = {"vm": 234.6, "inhi": 235.3, "inlo": 236.0}
+SIDE = {"sensehi": at_column(61.4), "senselo": at_column(62.1), "taphi": at_column(62.8), "taplo": at_column(63.5),
+        "ibias": at_column(64.2), "vss": at_column(65.2), "en": at_column(66.2), "vref": at_column(66.9)}
+
+# vst: the stage's and the replicas' rails straight out to a strap on the rail's column
+# Each stage rail is joined right of the transconductor's gate lines, so that the stage's
+# current leaves on three layers over nearly 7 um of rail.
+VST_STRAP = (236.8, COLUMN_X)
+STAGE_VST = at_stage(42.3)
+for y, end in ((ZT_Y, at_column(2.0)), (GM_Y, VST_STRAP[1])):
+    via("Metal1", "Metal3", STAGE_VST, y + 10.2, VST_STRAP[0] - 0.3, y + 11.2)
+    for layer in ("Metal1", "Metal2", "Metal3"):
+        box(layer, STAGE_VST, y + 10.2, end, y + 11.2)
+vst_top = GM_Y + 13.0
+box("Metal2", VST_STRAP[0], ZT_Y + 10.2, VST_STRAP[1] - 0.3, vst_top)
+box("Metal3", VST_STRAP[0], ZT_Y + 10.2, VST_STRAP[1] - 0.3, vst_top)
+box("Metal3", VST_STRAP[0], at_rail(RAIL_VST), at_column(1.6), vst_top)
+label("Metal3", "vst", sum(VST_STRAP) / 2, ZT_Y + 12.0)
+
+# vss: the transimpedance cell's rail along the bottom edge into the replicas'
+via("Metal1", "Metal3", STAGE_VST, ZT_Y - 0.6, STAGE_VSS[0] - 0.3, ZT_Y + 0.73)
+for layer in ("Metal1", "Metal2", "Metal3"):
+    box(layer, STAGE_VST, ZT_Y - 0.6, at_column(2.0), ZT_Y + 0.73)
+
+# vss: the rail cell's own rail west to the stage's vss line, for the decoupling's return
+y = at_rail(0.6)
+box("Metal1", STAGE_VSS[0], y - 0.4, at_column(2.0), y + 0.4)
+via("Metal1", "Metal4", STAGE_VSS[0], y - 0.4, STAGE_VSS[1], y + 0.4)
+
+# vdd: the bar on to a top metal strip in the gap, down to the replicas' rail on metal5
+# and up over the bias cell's rail
+VDD_STRIP = (234.6, 236.6)
+box("TopMetal1", 230.0, VDD_BAR[0], VDD_STRIP[1], VDD_BAR[1])
+box("TopMetal1", VDD_STRIP[0], REPLICA_Y + 18.6, VDD_STRIP[1], BIAS_Y + 17.95)
+stack("Metal5", "TopMetal1", sum(VDD_STRIP) / 2, REPLICA_Y + 19.7)
+box("Metal5", VDD_STRIP[0], REPLICA_Y + 19.2, at_column(22.4), REPLICA_Y + 20.2)
+stack("Metal2", "Metal5", at_column(21.6), REPLICA_Y + 19.7)
+box("TopMetal1", VDD_STRIP[0], BIAS_Y + 15.85, at_column(3.65), BIAS_Y + 17.95)
+stack("Metal2", "TopMetal1", at_column(2.6), BIAS_Y + 16.9)
+
+# replicas' inputs and vm: from the string's taps up over the bias cell's top edge, west to
+# the gap and down
+TOP = {"inhi": (27.5, BIAS_TOP + 0.8), "vm": (31.5, BIAS_TOP + 1.6), "inlo": (35.5, BIAS_TOP + 2.4)}
+for name, (x, y) in TOP.items():
+    box("Metal2", at_column(x) - 0.2, BIAS_TOP - 0.6, at_column(x) + 0.2, y + 0.2)
+    via("Metal2", "Metal3", at_column(x) - 0.2, y - 0.2, at_column(x) + 0.2, y + 0.2)
+    run(y, at_column(x), GAP[name])
+for name, y in (("inhi", REPLICA_Y + 8.8), ("inlo", REPLICA_Y + 8.0)):
+    lane(GAP[name], TOP[name][1], y)
+    run(y, GAP[name], at_column(0.5))
+
+# vm: the transconductor's bias node up over its top edge and east to the gap
+VM_Y = 48.6
+vm_x = at_stage(24.6)
+box("Metal3", vm_x - 0.2, GM_Y + 65.4, vm_x + 0.2, VM_Y + 0.2)
+run(VM_Y, vm_x, GAP["vm"])
+lane(GAP["vm"], VM_Y, TOP["vm"][1])
+
+# replicas' outputs and the taps east over their cells to the right side, and on to the rail
+for name, x, y in (("sensehi", 42.8, REPLICA_Y + 3.6), ("senselo", 39.8, REPLICA_Y + 4.4),
+                   ("taplo", 40.5, BIAS_Y + 5.0)):
+    via("Metal3", "Metal4", at_column(x) - 0.2, y - 0.2, at_column(x) + 0.2, y + 0.2)
+    box("Metal4", at_column(x) - 0.2, y - 0.2, SIDE[name] + 0.2, y + 0.2)
+via("Metal2", "Metal4", at_column(18.3), BIAS_Y + 6.2, at_column(18.7), BIAS_Y + 6.6)
+box("Metal4", at_column(18.3), BIAS_Y + 6.2, SIDE["taphi"] + 0.2, BIAS_Y + 6.6)
+for name, start in (("sensehi", REPLICA_Y + 3.6), ("senselo", REPLICA_Y + 4.4), ("taphi", BIAS_Y + 6.4),
+                    ("taplo", BIAS_Y + 5.0)):
+    x, y = SIDE[name], at_rail(RAIL_PORTS[name])
+    via("Metal3", "Metal4", x - 0.2, start - 0.2, x + 0.2, start + 0.2)
+    box("Metal3", x - 0.2, min(start, y) - 0.2, x + 0.2, max(start, y) + 0.2)
+    via("Metal2", "Metal3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    track(y, at_column(RAIL[0] - 0.5), x)
+
+# ibias: the channel's track on east to the right side and down to the three cells
+track(IBIAS_Y, IBIAS_X, SIDE["ibias"])
+drop(SIDE["ibias"], IBIAS_Y, REPLICA_Y + 2.98)
+track(REPLICA_Y + 2.98, at_column(REPLICA_WIDTH - 0.5), SIDE["ibias"])
+y = at_rail(RAIL_PORTS["ibias"])
+via("Metal2", "Metal3", SIDE["ibias"] - 0.2, y - 0.2, SIDE["ibias"] + 0.2, y + 0.2)
+track(y, at_column(RAIL[0] - 0.5), SIDE["ibias"])
+y = BIAS_Y + 2.98
+box("Metal4", at_column(0.2), y - 0.2, SIDE["ibias"] + 0.2, y + 0.2)
+via("Metal3", "Metal4", SIDE["ibias"] - 0.2, y - 0.2, SIDE["ibias"] + 0.2, y + 0.2)
+via("Metal2", "Metal4", at_column(0.2), y - 0.2, at_column(0.8), y + 0.2)
+
+# vss: the bus under the ldo row on east and down the right side to each cell's rail
+vss = (SIDE["vss"] - 0.5, SIDE["vss"] + 0.5)
+box("Metal2", DIVIDER_RIGHT, VSS_BUS[0], vss[1], VSS_BUS[1])
+via("Metal2", "Metal4", vss[0], VSS_BUS[0], vss[1], VSS_BUS[1])
+box("Metal4", vss[0], REPLICA_Y, vss[1], VSS_BUS[1])
+for y, width in ((REPLICA_Y, REPLICA_WIDTH), (BIAS_Y, BIAS_WIDTH)):
+    box("Metal1", at_column(width - 0.5), y, vss[1], y + 0.78)
+    via("Metal1", "Metal4", vss[0], y + 0.05, vss[1], y + 0.73)
+box("Metal2", at_column(RAIL[0] - 0.5), at_rail(0.2), vss[1], at_rail(1.0))
+via("Metal2", "Metal4", vss[0], at_rail(0.2), vss[1], at_rail(1.0))
+
+# en and vref: on to the new right edge, and down the right side to the rail
+track(EN_Y, DIVIDER_RIGHT, RIGHT_EDGE - 0.2)
+pin("Metal2", METAL2_PIN, "EN", RIGHT_EDGE - 1.0, EN_Y - 0.2, RIGHT_EDGE, EN_Y + 0.2)
+y = at_rail(RAIL_PORTS["en"])
+drop(SIDE["en"], EN_Y, y)
+track(y, at_column(RAIL[0] - 0.5), SIDE["en"])
+VREF_PIN = (ROW + 4.8, ROW + 5.8)
+box("Metal2", DIVIDER_RIGHT - 1.0, VREF_PIN[0], RIGHT_EDGE, VREF_PIN[1])
+pin("Metal2", METAL2_PIN, "VREF", RIGHT_EDGE - 1.0, VREF_PIN[0], RIGHT_EDGE, VREF_PIN[1])
+y = at_rail(RAIL_PORTS["vref"])
+x = SIDE["vref"]
+via("Metal2", "Metal4", x - 0.2, VREF_PIN[0], x + 0.2, VREF_PIN[1])
+box("Metal4", x - 0.2, y - 0.2, x + 0.2, VREF_PIN[1])
+via("Metal2", "Metal4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+track(y, at_column(RAIL[0] - 0.5), x)
+
+# vddh: top metal 2 from the port's strip over the ldo row and the loop, down onto the
+# rail cell's vddh rail
+# Nothing else in the channel is drawn on top metal 2, so the strap crosses the caps'
+# plates freely and needs no room of its own. The stack is centred 1 um off the rail
+# cell's own via2 on that rail, which its cuts would otherwise overlap.
+VDDH_STRAP = (250.0, 256.0)
+VDDH_COLUMN = (at_column(23.0), at_column(29.0))
+stack("Metal4", "TopMetal2", sum(vddh_port) / 2, sum(VDDH_STRAP) / 2)
+box("TopMetal2", vddh_port[0] + 2.0, VDDH_STRAP[0], VDDH_COLUMN[1], VDDH_STRAP[1])
+box("TopMetal2", VDDH_COLUMN[0], at_rail(RAIL_VDDH - 2.0), VDDH_COLUMN[1], VDDH_STRAP[1])
+stack("Metal2", "TopMetal2", sum(VDDH_COLUMN) / 2, at_rail(RAIL_VDDH))
 
 # channel outputs on the transimpedance cell's own pins
 pin("Metal2", METAL2_PIN, "OUTP", at_stage(22.35), ZT_Y, at_stage(22.85), ZT_Y + 1.0)
