@@ -12,7 +12,10 @@ leave out (X1 and X2). The drawn front end was then read for what a user
 would refuse although every row is met (B1), and the plan for the channel's
 LDO with power-down was read by itself (B2 to B5). The landed channel was
 then run against cases of its own outside CI (P1), and the plan for the
-gain stage was checked by hand calculation (G1 and G3).
+gain stage was checked by hand calculation (G1 and G3). The drawn gain
+stage was run at crossings that the channel's corners leave out (S1), and
+the plan for a stage gain locked to a resistor ratio was checked by hand
+calculation (S2 to S4).
 
 .. list-table::
    :header-rows: 1
@@ -330,6 +333,56 @@ gain stage was checked by hand calculation (G1 and G3).
      - The ``channel_fit`` testbench and the row channel_model_agreement at
        typical (commit 32d0eb2), ``tests/test_channel_model_bench.py``, and
        ``make wander``.
+   * - S1
+     - The stage's gain followed its inverters' current on the fixed VDD,
+       6.6 dB at slow_cold to 11.9 dB at fast_cold. With slow devices and bcs
+       passives the channel gave 65.82 dBOhm (ss, 0 C, 1.35 V) and 66.42 dBOhm
+       (ss, 100 C, 1.35 V) against 67, and at fast_cold the extra gain took
+       channel_rejection to -21.4 dB and ldo_rejection to -30.6 dB.
+     - serious
+     - The stage's gain is locked to a ratio of rppd units by a replica loop
+       on a rail of its own (S2, S3), and slow_hot takes bcs passives.
+     - The rows gmzt_gain and gmzt_gain_mismatch with the channel's rows at
+       every corner of ``signoff/channel.toml``, and every channel row at the
+       crossings of ``corners/crossed_channel.toml`` in ``doc/crossed.rst``
+       (``make crossed``).
+   * - S2
+     - A rail under VDD leaves the inverters' gates near threshold at the
+       slow corner, so the stage would have to be 2 to 2.5 times wider, which
+       costs the bandwidth row.
+     - serious
+     - VST is fed from VDDH through the PMOS pass device of ``gmzt_rail``, with
+       a ceiling near 1.2 V, and the stage is widened from six and seven
+       fingers to eight.
+     - The rows gmzt_rail_dropout, gmzt_rail_peak, gmzt_rail_limit and
+       channel_bandwidth at every corner, and the same at the crossings.
+   * - S3
+     - A constant-gm bias holds only the NMOS transconductance. The PMOS
+       share, the output resistance at each VST and the bias's own inversion
+       level move the gain by 1.5 to 2 dB over corners against a 1.5 dB
+       window.
+     - serious
+     - The rail's amplifier closes on the gain itself. Two half-scale
+       replicas of one side of the stage take VM +- dV/2 from an rppd string
+       and the amplifier drives VST until their output difference equals the
+       string's outer taps, 10/4 of dV. The replicas' offset over 30 samples
+       is over its 3 % budget (``doc/failures.rst``), and the stage's gain over
+       the samples is judged directly.
+     - The rows gmzt_gain at every corner and gmzt_gain_mismatch over 30
+       samples at slow_cold, the ``gmzt_replica`` testbench, and the row
+       gmzt_rail_margin at every corner.
+   * - S4
+     - Starting every configuration at once would change the build folder
+       under a fault check's copy of the project, and one judged PRBS7 period
+       alone saves too little for the 30 minutes that CI aims at.
+     - moderate
+     - Each configuration with faults runs in its own copy of the project
+       with its build, outside the project, so every configuration joins one
+       pool from the start, longest first, and every PRBS7 run settles for
+       one period and judges the next 127 bits.
+     - Every log of ``make signoff`` ends with its wall and CPU minutes, and
+       ``tests/test_prbs.py`` checks each PRBS7 testbench's stop time and
+       power window against the pattern.
 
 Planted faults
 --------------

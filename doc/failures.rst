@@ -414,3 +414,42 @@ Channel model's wander run ringing under trapezoidal integration
    for 200 ns where the front end's takes 8,700, because trapezoidal
    integration rings on the chain of three high-pass nodes. The wander deck
    integrates with gear, which takes 9,500.
+
+Replicas' offset against a 60 mV string
+   The first reference string carried 4 uA, so dV was about 60 mV, and the
+   replicas' own offset over 30 samples reached twice the share of the taps'
+   difference that it reaches now. The string carries 8 uA (dV of 114 to
+   132 mV over the channel's corners). At 180 and 240 mV the replicas'
+   chord no longer follows the stage's small-signal gain at fast_hot
+   (0.18 and then -0.55 dB of tracking), so about 120 mV is the top.
+
+Reference mirrors in 2 um fingers
+   With 2 um mirror fingers the string's current followed the corners
+   differently from the IBIAS diode's 1 um fingers, and dV ran from 116 to
+   149 mV. The mirrors are drawn in 1 um fingers like the diode.
+
+Quarter-scale replicas spread the gain over mismatch
+   Replicas a quarter of one side of the stage (two fingers each) left the
+   stage's gain at 6.78 to 8.08 dB over 30 samples at slow_cold against the
+   6.75 to 8.25 dB row, with one sample 0.03 dB inside it (``gmzt_gain``
+   testbench, schematic). Their offset reached 7.3 % of the taps'
+   difference against a 3 % budget, set by the 0.13 um PMOS at that area.
+   Half-scale replicas (four fingers each, twice the stage's RF) give 7.07
+   to 8.03 dB for 0.4 mW more. The replicas' offset budget of 3 % is still
+   not met and would need about five times the quarter-scale area.
+
+Rail ceiling on a threshold of its own
+   The first ceiling took its threshold from a separate mirror of IBIAS, so
+   the ceiling level spread by 10 mV over 30 samples. The threshold now
+   comes from the ceiling pair's own tail, mirrored against the sensing
+   side, for 6.7 mV. Mirroring the excess sixteen times into the
+   amplifier's pull-up left the ceiling's own loop 20 deg of margin at ss,
+   0 C, bcs. Eight times gives 78 to 97 deg.
+
+Rail loop read at one sensing input
+   Broken at the amplifier's SENSEHI input alone, the rail's loop read 87 to
+   94 deg of margin, because SENSELO still returned the replicas' common
+   mode, which the amplifier rejects only against SENSEHI. A break at the
+   pass gate gave 76.5 deg where the single break read about 90. The
+   ``gmzt_rail_loop`` testbench breaks both sensing inputs in antiphase and
+   agrees with the gate's figure.

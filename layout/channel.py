@@ -404,7 +404,7 @@ label("Metal2", "ctrl", ctrl_ota + 0.2, 171.0)
 # down the right side.
 COLUMN_X = 240.0
 REPLICA_Y = ZT_Y
-RAIL_Y = REPLICA_Y + 21.4
+RAIL_Y = REPLICA_Y + 25.3
 RAIL = (50.4, 94.94)
 BIAS_Y = RAIL_Y + RAIL[1] + 1.2
 BIAS_TOP = BIAS_Y + 23.0
@@ -459,14 +459,14 @@ y = at_rail(0.6)
 box("Metal1", STAGE_VSS[0], y - 0.4, at_column(2.0), y + 0.4)
 via("Metal1", "Metal4", STAGE_VSS[0], y - 0.4, STAGE_VSS[1], y + 0.4)
 
-# vdd: the bar on to a top metal strip in the gap, down to the replicas' rail on metal5
+# vdd: the bar on to a top metal strip in the gap, across the replicas to their pin on metal5
 # and up over the bias cell's rail
 VDD_STRIP = (234.6, 236.6)
 box("TopMetal1", 230.0, VDD_BAR[0], VDD_STRIP[1], VDD_BAR[1])
-box("TopMetal1", VDD_STRIP[0], REPLICA_Y + 18.6, VDD_STRIP[1], BIAS_Y + 17.95)
-stack("Metal5", "TopMetal1", sum(VDD_STRIP) / 2, REPLICA_Y + 19.7)
-box("Metal5", VDD_STRIP[0], REPLICA_Y + 19.2, at_column(22.4), REPLICA_Y + 20.2)
-stack("Metal2", "Metal5", at_column(21.6), REPLICA_Y + 19.7)
+box("TopMetal1", VDD_STRIP[0], REPLICA_Y + 7.8, VDD_STRIP[1], BIAS_Y + 17.95)
+stack("Metal5", "TopMetal1", sum(VDD_STRIP) / 2, REPLICA_Y + 8.9)
+box("Metal5", VDD_STRIP[0], REPLICA_Y + 8.4, at_column(28.6), REPLICA_Y + 9.4)
+stack("Metal2", "Metal5", at_column(27.6), REPLICA_Y + 8.9)
 box("TopMetal1", VDD_STRIP[0], BIAS_Y + 15.85, at_column(3.65), BIAS_Y + 17.95)
 stack("Metal2", "TopMetal1", at_column(2.6), BIAS_Y + 16.9)
 
@@ -489,7 +489,7 @@ run(VM_Y, vm_x, GAP["vm"])
 lane(GAP["vm"], VM_Y, TOP["vm"][1])
 
 # replicas' outputs and the taps east over their cells to the right side, and on to the rail
-for name, x, y in (("sensehi", 42.8, REPLICA_Y + 3.6), ("senselo", 39.8, REPLICA_Y + 4.4),
+for name, x, y in (("sensehi", 35.8, REPLICA_Y + 3.6), ("senselo", 32.8, REPLICA_Y + 4.4),
                    ("taplo", 40.5, BIAS_Y + 5.0)):
     via("Metal3", "Metal4", at_column(x) - 0.2, y - 0.2, at_column(x) + 0.2, y + 0.2)
     box("Metal4", at_column(x) - 0.2, y - 0.2, SIDE[name] + 0.2, y + 0.2)
