@@ -3,7 +3,7 @@ BENCHES := ac noise eye function offset loop startup replica range psrr input_ra
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test pytest signoff pattern table layout layout-png views extracted model wander plots supply-before crossed $(addprefix sim-,$(BENCHES))
+.PHONY: all sim test pytest signoff pattern table layout layout-png views extracted model wander plots supply-before crossed crossed-frontend crossed-channel $(addprefix sim-,$(BENCHES))
 
 all: sim
 
@@ -131,18 +131,23 @@ wander: model
 # the block testbenches at the crossed corners of corners/crossed.toml, with 30 mismatch
 # seeds for the offset, and every bench that a channel row names at the crossings of
 # corners/crossed_channel.toml, with the samples that its rows ask for, all outside CI;
-# doc/crossed.rst names the commit it ran on. signoff sim exits non-zero when a row is
+# doc/crossed.rst and doc/crossed_channel.rst name the commit each ran on. signoff sim exits non-zero when a row is
 # missed, so the runs go on and the table marks each miss; the table writer fails where
 # a run left no figure.
 CROSSED_BENCHES := ac noise eye function offset loop startup replica range
 
-crossed: layout extracted model
+crossed: crossed-frontend crossed-channel
+
+crossed-frontend: layout extracted model
 	@corners=$$($(PYTHON) scripts/crossed_table.py --corners) || exit 1; \
 	for bench in $(CROSSED_BENCHES); do \
 	  samples=0; [ $$bench = offset ] && samples=30; \
 	  signoff sim corners/crossed.toml $$bench --corner $$corners --samples $$samples || \
 	    echo "crossed: $$bench missed a row or failed a run"; \
 	done
+	$(PYTHON) scripts/crossed_table.py --part frontend --commit $$(git rev-parse --short HEAD)
+
+crossed-channel: layout extracted model
 	@corners=$$($(PYTHON) scripts/crossed_table.py --channel-corners) || exit 1; \
 	benches=$$($(PYTHON) scripts/crossed_table.py --channel-benches) || exit 1; \
 	set -- $$benches; \
@@ -151,4 +156,4 @@ crossed: layout extracted model
 	  signoff sim corners/crossed_channel.toml $$bench --corner $$corners --samples $$samples || \
 	    echo "crossed: $$bench missed a row or failed a run"; \
 	done
-	$(PYTHON) scripts/crossed_table.py --commit $$(git rev-parse --short HEAD)
+	$(PYTHON) scripts/crossed_table.py --part channel --commit $$(git rev-parse --short HEAD)

@@ -22,8 +22,8 @@ csamplep OUTP 0 100f
 csamplen OUTN 0 100f
 
 .control
-* KLU takes a third of the default solver's time on this run; the .noise and the
-* long enable runs keep the default, where KLU is no faster
+* KLU takes a third of the default solver's time on this run; the .noise runs keep
+* the default, because KLU breaks them
 option klu
 set wr_singlescale
 set wr_vecnames

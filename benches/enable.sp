@@ -24,6 +24,9 @@ vddhalone VDDHALONE 0 {vdd}
 xalone VDDHALONE 0 VREF EN IBIAS VDDALONE ldo
 
 .control
+* With the stage on its rail, KLU takes under half of the default solver's time on
+* these runs, where it was no faster on the channel before
+option klu
 set wr_singlescale
 set wr_vecnames
 save v(xch.vdd) v(xch.vst) v(outp) v(outn) v(vddalone) v(vddh)
@@ -112,20 +115,20 @@ foreach ramp 1u 10u
   end
 end
 
-* EN toggled low for 10 us and back with VDDH up: VST must stay under its ceiling
+* EN toggled low for 5 us and back with VDDH up: VST must stay under its ceiling
 * while the ldo's soft start and the rail come back
 alter @vddh[pwl] = [ 0 $top 1u $top ]
-alter @ven[pwl] = [ 0 $top 20u $top 20.01u 0 30u 0 30.01u $top 80u $top ]
+alter @ven[pwl] = [ 0 $top 2u $top 2.01u 0 7u 0 7.01u $top 45u $top ]
 alter iphoto dc = 100u
-tran 20n 80u 0 250n
+tran 20n 45u 0 250n
 let vdd = v(xch.vdd)
 let vst = v(xch.vst)
 let peak = -1
 let vst_peak = -1
 let vst_final = -1
-meas tran peak max vdd from=20u to=80u
+meas tran peak max vdd from=2u to=45u
 meas tran vst_peak max vst
-meas tran vst_final avg vst from=75u to=80u
+meas tran vst_final avg vst from=40u to=45u
 if peak < 0 or vst_peak < 0 or vst_final <= 0
   echo "enable: a measurement failed on the EN toggle"
   quit 1

@@ -28,6 +28,8 @@ vprobehi SENSEHI_AMP SENSEHI_REP dc 0 ac 0.5
 vprobelo SENSELO_AMP SENSELO_REP dc 0 ac 0.5 180
 
 .control
+* KLU takes three quarters of the default solver's time on the extracted channel here
+option klu
 set pm_least = 1e30
 set crossover_most = 0
 set dropout_least = 1e30

@@ -453,3 +453,15 @@ Rail loop read at one sensing input
    pass gate gave 76.5 deg where the single break read about 90. The
    ``gmzt_rail_loop`` testbench breaks both sensing inputs in antiphase and
    agrees with the gate's figure.
+
+Channel bandwidth under its 1.5 GHz goal
+   With the stage widened to eight fingers and its gain locked near 7.4 dB,
+   the extracted channel's bandwidth at slow_cold is 1.476 GHz, over the
+   1.4 GHz row and under the 1.5 GHz goal (``signoff run
+   signoff/channel.toml`` on commit 3048311). A trial with the stage's and
+   the replicas' RF units shortened from 5.0 to 4.4 um made the rail hold
+   the same gain at a higher VST and gave 1.517 GHz at slow_cold, but at ss,
+   0 C, 1.35 V, bcs VST rose to 1.189 V, 161 mV under VDDH and at the
+   ceiling, where the gain fell to 7.16 dB and no longer followed the
+   string (``channel_ac`` and ``gmzt_gain`` on a copy of the same commit).
+   The 5.0 um units are kept and the goal stays open in ``signoff/pending``.

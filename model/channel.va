@@ -7,19 +7,19 @@ electrical VDDH, VSS, VREF, EN, IN, IBIAS, OUTP, OUTN;
 electrical reference, ripple, ldo_y, ldo_z, coupled_low, lag, y, z, coupler, trim, stage_y, stage_z;
 
 // front end, as in kimtia_frontend
-parameter real zt0 = 1636 from (0:inf);              // mid-band differential transimpedance, ohm
-parameter real f0 = 1.74e9 from (0:inf);             // natural frequency of the pole pair, Hz
-parameter real q = 0.89 from (0:inf);                // quality factor of the pole pair
-parameter real fhp = 86e3 from (0:inf);              // offset loop high-pass corner, Hz
+parameter real zt0 = 1631 from (0:inf);              // mid-band differential transimpedance, ohm
+parameter real f0 = 1.61e9 from (0:inf);             // natural frequency of the pole pair, Hz
+parameter real q = 0.84 from (0:inf);                // quality factor of the pole pair
+parameter real fhp = 85e3 from (0:inf);              // offset loop high-pass corner, Hz
 parameter real in_density = 10e-12 from [0:inf);     // white input noise current, A/sqrt(Hz)
 parameter real cin = 200e-15 from [0:inf);           // input capacitance, F
 parameter real rin = 10 from (0:inf);                // input resistance, ohm
 
 // gain stage
-parameter real stage_gain = 2.35 from (0:inf);       // mid-band differential voltage gain
-parameter real stage_f0 = 3.68e9 from (0:inf);       // natural frequency of its pole pair, Hz
+parameter real stage_gain = 2.33 from (0:inf);       // mid-band differential voltage gain
+parameter real stage_f0 = 3.12e9 from (0:inf);       // natural frequency of its pole pair, Hz
 parameter real stage_q = 0.77 from (0:inf);          // quality factor of its pole pair
-parameter real fcouple = 52e3 from (0:inf);          // high-pass corner of the couplers, Hz
+parameter real fcouple = 51e3 from (0:inf);          // high-pass corner of the couplers, Hz
 parameter real ftrim = 16e3 from (0:inf);            // high-pass corner of the stage's offset loop, Hz
 parameter real vcm = 0.442;                          // output common mode at the regulated VDD, V
 
@@ -29,17 +29,17 @@ parameter real vref0 = 0.6 from (0:inf);             // VREF at which idd and vc
 parameter real tau_start = 2.5e-6 from (0:inf);      // reference filter, the soft start, s
 parameter real tau_stop = 50e-9 from (0:inf);        // reference discharge with EN low, s
 parameter real en_level = 0.5 from (0:1);            // EN threshold as a share of VDDH
-parameter real idd = 4.88e-3 from [0:inf);           // supply current from VDDH, the ldo and the stage's rail together, A
+parameter real idd = 5.16e-3 from [0:inf);           // supply current from VDDH, the ldo and the stage's rail together, A
 parameter real cvdd = 150e-12 from [0:inf);          // capacitance on VDD, charged from VDDH at start-up, F
 parameter real rbias = 16.5e3 from (0:inf);          // IBIAS diode as a resistor, ohm
 
 // supply rejection: VDDH to VDD, then VDD to the differential output
 parameter real ldo_dc = 2.0e-3 from [0:inf);         // VDDH to VDD at low frequency
 parameter real ldo_fz = 14e3 from (0:inf);           // where the loop gain starts to fall, Hz
-parameter real ldo_f0 = 10.1e6 from (0:inf);            // pole pair of the loop crossover and the decoupling, Hz
-parameter real ldo_q = 0.057 from (0:inf);
-parameter real fe_gain = 0.097 from [0:inf);         // VDD to the front end's differential output at high frequency
-parameter real fe_fc = 9.2e6 from (0:inf);           // high-pass corner of the front end's own rejection, Hz
+parameter real ldo_f0 = 6.4e6 from (0:inf);            // pole pair of the loop crossover and the decoupling, Hz
+parameter real ldo_q = 0.023 from (0:inf);
+parameter real fe_gain = 0.41 from [0:inf);         // VDD to the front end's differential output at high frequency
+parameter real fe_fc = 5.0e6 from (0:inf);           // high-pass corner of the front end's own rejection, Hz
 
 real w0, whp, wz, wl, wf, ws, wc, wt, sensed, on, tau, share, awake, coupled, fe_out;
 

@@ -79,7 +79,7 @@ def document(root, corner, channel=None, samples=(1.15,) * crossed_table.SAMPLES
 
 
 def channel_part(text):
-    return text[text.index("Channel\n-------"):]
+    return text[text.index("Crossed corners of the channel\n"):]
 
 
 def test_a_corner_within_every_bound_has_no_miss(tmp_path):

@@ -70,11 +70,21 @@ inverter biased at VM through 1.5 MOhm from a shorted inverter, and
 inverter a side (0.69 kOhm). The couplers block the front end's offset, and
 `gmzt_loop` senses OUTP and OUTN through a low-pass, integrates their
 difference and steers up to 64 uA between the two transimpedance inputs, so
-the channel's output offset is that loop's own, under 1 mV. The stage adds
-6.6 dB at slow_cold to 11.9 dB at fast_cold for 2.1 mW at typical. It is
-held there because it also amplifies the front end's own supply ripple,
-which sets the channel's rejection row. The front end is unchanged and keeps
-its own rows on a direct supply.
+the channel's output offset is that loop's own, under 1 mV.
+
+The stage's inverters run from a rail of their own, VST, which `gmzt_rail`
+feeds from VDDH through a PMOS pass device and sets so that the stage's
+gain follows a ratio of resistors. `gmzt_bias` runs 8 uA, mirrored from
+IBIAS, through a string of ten equal rppd units centred on VM, and
+`gmzt_replica` holds two half-scale replicas of one side of the stage
+(transconductor, transimpedance inverter and feedback) that take the
+string's inner taps, VM +- dV/2. The rail's amplifier compares the
+replicas' output difference with the string's outer taps, 10/4 of dV, and
+moves VST until they agree, so the process, the temperature and the passive
+corner no longer move the gain. A ceiling against VREF holds VST under about
+1.2 V at power-up, on an EN toggle and with the loop at its limit, and EN
+low turns the rail off and pulls VST to VSS. The front end is unchanged and
+keeps its own rows on a direct supply.
 
 | Port | Direction | Condition | Function |
 |---|---|---|---|
@@ -350,16 +360,18 @@ own, so the VDDH current is the channel's alone.
 | `ldo_psrr` | AC on VDDH at a 100 uA mean, 1 kHz to 10 GHz | ldo_gain_max_db (1 to 100 kHz), ldo_gain_10mhz_db, channel_gain_max_db |
 | `channel_eye`, `channel_function` | the `eye` and `function` testbenches through the channel | eye_mv, errors, power_mw (from VDDH) |
 | `channel_noise` | .noise at 200 uA through the channel and through the same front end on a noiseless supply at the channel's VDD | in_rms_ua, frontend_in_rms_ua, noise_ratio |
-| `enable` | EN rising at 1 us from VDD at 0 and the pass gate at VDDH, at 0 and 200 uA, with the LDO alone and no load beside it, then EN tied to VDDH with VDDH ramped from 0 in 1 us and in 10 us at 0 and 200 uA | vdd_error_pct, vdd_peak_v, offset_mv (both cases), tied_peak_v, tied_offset_mv, noload_error_pct, noload_peak_v |
+| `enable` | EN rising at 1 us from VDD at 0 and the pass gate at VDDH, at 0 and 200 uA, with the LDO alone and no load beside it, then EN tied to VDDH with VDDH ramped from 0 in 1 us and in 10 us at 0 and 200 uA, then EN low for 5 us and back at 100 uA | vdd_error_pct, vdd_peak_v, offset_mv (both cases), vst_peak_v (every run), tied_peak_v, tied_offset_mv, toggle_vst_peak_v, noload_error_pct, noload_peak_v |
 | `ldo_power` | EN low on the channel, EN high on the LDO alone with no load, after 200 us | powerdown_ua, powerdown_vdd_mv, quiescent_ua |
 | `channel_model` | the compiled `model/channel.va` beside the channel: AC on VDDH and EN rising (no row) | rejection_error_db, enable_cm_error_mv, currents with EN low and high |
 | `channel_ac` | AC at means of 0, 100 and 200 uA through the channel | zt_dbohm (100 MHz), bw_ghz, hp_khz (all three high-pass corners together), peaking_db |
 | `channel_offset` | operating points from 0 to 200 uA in 25 uA steps (also 30 mismatch samples at slow_cold) | offset_mv, out_cm_mv_0u, out_cm_mv_200u |
 | `channel_overload` | PRBS7 at full extinction, 0 to 400 uA on a 200 uA mean | errors, eye_400u_mv |
 | `gmzt_margin` | return ratio of the gain stage's offset loop through a probe between its integrator and the injection pair, at 0, 100 and 200 uA, on `channel_stage_open` | pm_deg, crossover_khz |
-| `gmzt_power` | operating point of the gain stage's cells alone on 1.15 V, driven by the front end on a supply of its own | power_mw, stage_ma |
-| `gmzt_rail_loop` | return ratio of the stage rail (`gmzt_rail`) with the stage, its replicas and reference string on it, through probes in antiphase at both sense inputs of its amplifier, at 0, 100 and 200 uA (no row) | pm_deg, crossover_mhz, vst_v, dropout_v, rail_ua, error_mv |
-| `gmzt_rail_ceiling` | the same rail with EN tied to VDDH on 1 us and 10 us ramps and on an EN toggle, beside a copy whose sense inputs are both on the high replica (no row) | vst_peak_v, limit_v, settle_error_pct, off_na |
+| `gmzt_power` | operating point of the gain stage with its replicas, rail and reference string, its rail from VDDH and its loop and string from 1.15 V counted at VDDH, driven by the front end on a supply of its own | power_mw, rail_ma, vdd_ma, vst_v |
+| `gmzt_gain` | operating point and one AC point at 100 MHz through the channel at a 100 uA mean | gain_db (OUTP minus OUTN over the front end's output difference), vst_v, dropout_mv, output_cm_v |
+| `gmzt_replica` | the replicas and the string with VST swept from a source, beside the stage on the same VST, and the stage's own gain at 100 MHz where the replicas meet the string's ratio (no row) | dv_mv, ratio_db, replica_db, stage_db, tracking_db, offset_pct, headroom_mv |
+| `gmzt_rail_loop` | return ratio of the stage rail (`gmzt_rail`) with the stage, its replicas and reference string on it, through probes in antiphase at both sensing inputs of its amplifier, at 0, 100 and 200 uA, on `channel_rail_open` | pm_deg, crossover_mhz, vst_v, dropout_v, error_mv |
+| `gmzt_rail_ceiling` | the channel with both of the rail amplifier's sensing inputs on the high replica, so that only the ceiling holds VST, with EN tied to VDDH on a 10 us ramp and on an EN toggle, on `channel_rail_open` | vst_peak_v, limit_v |
 | `channel_budget` | command testbench: the `channel_noise`, `channel_eye` and `channel_offset` decks at one corner, into the error budget | sensitivity_dbm, noise_uv, zt_ohm, eye_mv, isi, offset_mv |
 | `channel_fit` | command testbench: block runs of the front end and the gain stage on 1.15 V at a 100 uA mean (`channel_model_blocks`, `channel_model_coupling`), the fit of the channel's model, and the compiled model beside the channel in AC | bw_error_pct, zt0_dbohm, stage_gain_db, stage_f0_ghz, stage_q, couple_khz, trim_khz, corner_sum_khz |
 
