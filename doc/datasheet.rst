@@ -126,9 +126,9 @@ Crossing        Process  VDD (V)      Temp (C)     Resistors and MIM
 ss_0c_1v08_bcs  ss       1.08         0            bcs
 ==============  =======  ===========  ===========  ===================
 
-``make crossed`` runs the block testbenches at 21 more crossings of process,
-supply, temperature and passives, outside CI, and ``doc/crossed.rst``
-records the figures with each miss marked.
+``make crossed-frontend`` runs the block testbenches at 21 more crossings of
+process, supply, temperature and passives, outside CI, and
+``doc/crossed.rst`` records the figures with each miss marked.
 
 Every testbench starts from the operating point at its mean photocurrent.
 The input is a DC source at the mean plus a data source that is exactly zero
@@ -320,9 +320,10 @@ The channel is the front end behind a low-dropout regulator (LDO) of its
 own, followed by a gm-ZT gain stage with an offset loop of its own, drawn as
 the cell channel. The LDO makes the 1.15 V VDD of the front end and the stage
 from VDDH, isolates it from the rail and from neighbouring channels, and
-powers the channel down when EN is low. The gain stage gives the sampler 6.6
-to 11.9 dB more than the front end alone and holds the channel's output
-offset under 1 mV. The front end is unchanged and keeps its own rows and
+powers the channel down when EN is low. The gain stage gives the sampler
+about 7.4 dB more than the front end alone at every corner, because a
+replica loop on a rail of its own locks its gain to a ratio of resistors,
+and it holds the channel's output offset under 1 mV. The front end is unchanged and keeps its own rows and
 corners on a direct supply. The channel's rows are the project's
 own and are judged in ``signoff/channel.toml`` at corners of its own, on the
 channel extracted as one cell with its routes.
@@ -339,8 +340,12 @@ channel extracted as one cell with its routes.
         [ldo_decap]   [ldo_hold]: pass gate and VREFF held until VDDH is up
            |
         [frontend]--fe_outp, fe_outn--[gmzt_gm]--[gmzt_zt]--+-- OUTP, OUTN
-           ^ IN, IBIAS                           ^ inj      |
-                                             [gmzt_loop]<---+
+           ^ IN, IBIAS                 ^ vm      ^ inj      |
+                                       |     [gmzt_loop]<---+
+    VDDH --[gmzt_rail]-- VST: gmzt_gm, gmzt_zt, gmzt_replica
+              ^ ^  ^ EN, VREF (ceiling)
+              | +-- taphi, taplo --[gmzt_bias]<-- vm, IBIAS
+              +---- repouthi, repoutlo --[gmzt_replica]<-- inhi, inlo
 
 .. list-table::
    :header-rows: 1
@@ -377,13 +382,30 @@ channel extracted as one cell with its routes.
      - AC coupling of the front end's outputs and the transconductor, biased
        at the stage's VM
      - 2 pF cap_cmim couplers stacked over the devices, 1.5 MOhm of rhigh a
-       side from a shorted one-finger inverter, inverters of 24 um and 18 um
-       in six fingers a side
+       side from a shorted one-finger inverter, inverters of 32 um and 24 um
+       in eight fingers a side, on VST
    * - gmzt_zt
      - transimpedance, one shunt-feedback inverter a side, loaded by the
        sampler
-     - inverters of 28 um and 21 um in seven fingers, rppd feedback of
-       0.69 kOhm
+     - inverters of 32 um and 24 um in eight fingers, rppd feedback of
+       0.69 kOhm, on VST
+   * - gmzt_bias
+     - reference string for the gain lock, centred on the stage's VM
+     - 8 uA mirrored from IBIAS, ten equal rppd units of 1 um by 14 um, inner
+       taps at VM +- dV/2 and outer taps at VM +- 5/4 dV
+   * - gmzt_replica
+     - two half-scale replicas of one side of the stage on VST, driven from
+       the string's inner taps
+     - transconductor and transimpedance inverters of four of the stage's
+       fingers each, two of its rppd feedback units in series, 16 uA of
+       injection a replica, common centroid with dummies
+   * - gmzt_rail
+     - the stage's rail: amplifier, ceiling, PMOS pass device from VDDH and
+       VST's decoupling
+     - two PMOS pairs of 16 um by 2 um in common centroid on 2 uA each,
+       cascoded NMOS mirrors, 3 pF from the pass gate to VDDH, PMOS pass
+       device of 200 um by 0.3 um, NMOS pair against VREF on a rhigh
+       divider, about 15 pF of MOS and cap_cmim
    * - gmzt_loop
      - the stage's offset loop: low-pass of OUTP and OUTN, transconductor
        and integrator, and a pair that steers a correction current into the
@@ -397,10 +419,10 @@ VDDH, so the pass device's source-gate voltage holds against VDDH and it
 shows its ro, not 1/gm, to the supply. The compensation was sized with the
 front end alone as the lightest load (2.0 mA at slow_cold), which put the
 crossover at 2.2 to 3.3 MHz, under the output pole of the decoupling against
-the front end's supply impedance. With the gain stage beside the front end
-the load is heavier and the output pole moves up, away from the crossover,
-which now lies at 1.6 to 2.6 MHz with at least 81.5 deg of phase margin
-(``ldo_loop`` testbench).
+the front end's supply impedance. The gain stage's inverters draw from their
+own rail, so VDD carries the front end with the stage's offset loop and
+reference string, and the margin is at least 73.7 deg (``ldo_loop``
+testbench).
 The amplifier draws 8 uA and the divider 19 uA. At fast_hot the
 decoupling's gate oxide leaks about 20 uA more (an operating point of
 the ldo_decap schematic alone at 1.176 V, fast_hot, run while sizing and not
@@ -428,45 +450,111 @@ Gain stage
 ~~~~~~~~~~
 
 The front end's outputs sit at 0.56 V (fast_hot) to 0.87 V (slow_cold) of
-common mode in the channel, where an inverter at 1.15 V switches near 0.5 V,
-so the stage is AC coupled. Each output drives a 2 pF cap_cmim coupler to
-the gate of a transconductor inverter, biased through 1.5 MOhm of rhigh from
-a shorted inverter of the same ratio. The transconductors drive the inputs of
-two shunt-feedback inverters of the same ratio (``gmzt_zt``), which sit at
-the same VM, so no DC current flows between the two and the outputs sit at
-VM (0.50 to 0.51 V at a 100 uA mean, ``channel_fit`` testbench). Both halves
-are inverting, so OUTP minus OUTN rises with the photocurrent. The couplers
-block the front end's own offset, and the stage's offset loop senses the
-channel's outputs through a 1 MHz low-pass, integrates their difference on
-3.7 pF and steers up to 64 uA between the two transimpedance inputs. It
-closes through the steering pair and the feedback resistors only, with one
-integrator and the low-pass pole, so it is first order with 90 deg of
-margin, and the couplers stay outside it. The residual offset is the
-loop's own transconductor's, under 1 mV over 30 mismatch samples.
+common mode in the channel, where an inverter switches near 0.5 V, so the
+stage is AC coupled. Each output drives a 2 pF cap_cmim coupler to the gate
+of a transconductor inverter, biased through 1.5 MOhm of rhigh from a
+shorted inverter of the same ratio (VM). The transconductors drive the
+inputs of two shunt-feedback inverters of the same ratio (``gmzt_zt``),
+which sit at the same VM, so no DC current flows between the two and the
+outputs sit near VM. Both halves are inverting, so OUTP minus OUTN rises
+with the photocurrent. The couplers block the front end's own offset, and
+the stage's offset loop senses the channel's outputs through a 1 MHz
+low-pass, integrates their difference on 3.7 pF and steers up to 64 uA
+between the two transimpedance inputs. It closes through the steering pair
+and the feedback resistors only, with one integrator and the low-pass pole,
+so it is first order with 90 deg of margin, and the couplers stay outside
+it. The residual offset is the loop's own transconductor's, under 1 mV over
+30 mismatch samples.
 
-The stage gives 6.6 dB at slow_cold, 9.8 dB at typical and 11.9 dB at
-fast_cold (``channel_fit`` testbench) for 2.1 mW at typical. More gain is
-not taken, because the stage also amplifies the differential ripple that the
-front end's S2D puts out when VDD moves, and above the LDO's crossover VDD
-carries VDDH's ripple only 7 to 18 dB down (`Channel supply rejection`_).
-The first drawn stage, with eight transconductor fingers and 0.78 kOhm of
-feedback, gave 75.5 dBOhm at slow_cold and failed channel_rejection at
-fast_cold (``doc/failures.rst``).
+The stage's gain is gm times its transimpedance, and both follow the
+inverters' current, which on a fixed supply moves with process and
+temperature (6.6 dB at slow_cold to 11.9 dB at fast_cold on 1.15 V, commit beabf2c). Its
+inverters and its bias inverter therefore run from a rail of their own,
+VST, that a slow loop sets so that a DC replica of the stage has the gain of
+a resistor ratio. ``gmzt_bias`` runs 8 uA, mirrored from IBIAS, through ten
+equal rppd units centred on VM. The inner taps, VM +- dV/2 with dV near
+123 mV, drive two half-scale replicas of one side of the stage
+(``gmzt_replica``), each a transconductor inverter into a transimpedance
+inverter with twice the stage's RF and half its common injection current.
+The amplifier of ``gmzt_rail`` compares the replicas' output difference with
+the outer taps, 10/4 of dV, and drives the gate of a PMOS pass device from
+VDDH until they agree. The replicas' DC gain then equals 7.96 dB, which
+leaves the stage about 7.4 dB at 100 MHz behind its couplers. Feeding the
+replicas from both sides cancels the bias inverter's own offset and the even
+curvature of their chord. The rail's loop has its dominant pole at the pass
+gate, with 3 pF to VDDH, so the gate follows VDDH on a ramp and the pass
+device stays off until the loop takes it.
+
+A ceiling holds VST under about 1.2 V at every instant, under the 1.26 V
+that the rows gmzt_rail_peak and gmzt_rail_limit allow the stage's lv
+devices. A divider halves VST against VREF in an
+NMOS pair, and above the threshold the excess current raises the pass gate
+against the amplifier. It holds VST with the loop at its limit, when the
+replicas give no gain before VDD and the string are up. EN low opens the
+amplifier's and the ceiling's tails, pulls the pass gate to VDDH and VST to
+VSS, and the outputs follow VST to 0 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 18 56
+
+   * - Figure
+     - Limit
+     - Worst figure and corner
+   * - stage gain at 100 MHz (gmzt_gain)
+     - 6.75 to 8.25 dB
+     - 7.27 dB (fast_cold) to 7.41 dB (fast_hot)
+   * - the same over 30 mismatch samples (gmzt_gain_mismatch)
+     - 6.75 to 8.25 dB
+     - 6.82 to 7.82 dB at slow_cold (samples 4 and 13)
+   * - VDDH minus VST (gmzt_rail_dropout)
+     - at least 150 mV
+     - 214 mV at slow_hot
+   * - rail loop phase margin (gmzt_rail_margin)
+     - at least 60 deg
+     - 74.2 deg at fast_cold
+   * - VST peak in the enable runs (gmzt_rail_peak)
+     - at most 1.26 V
+     - 1.181 V at slow_hot
+   * - VST peak with the loop at its limit (gmzt_rail_limit)
+     - at most 1.26 V
+     - 1.222 V at slow_hot
+   * - stage, replicas, rail and string from VDDH (gmzt_power)
+     - at most 3 mW at typical
+     - 2.39 mW at typical
+
+The figures are from ``signoff run signoff/channel.toml`` on commit
+c8c732b, on the extracted channel, and VST, the output common mode and the
+rail's crossover at each corner are in `Gain stage by corner`_. The output
+common mode follows VST, from 0.40 V at fast_hot to 0.51 V at slow_hot,
+for the sampler's input range. The replicas' offset over 30 samples reaches
+7.3 % of the taps' difference at quarter scale and is over its 3 % budget
+at half scale too, so the stage's gain over the samples is judged by its
+own row instead (``doc/failures.rst``). The bandwidth at slow_cold falls from
+1.566 GHz with the stage at 6.6 dB on 1.15 V to 1.476 GHz with it locked near
+7.4 dB, which meets the 1.4 GHz row and misses the 1.5 GHz goal, and the
+70 dBOhm goal is out of reach at slow_hot with bcs passives (68.76 dBOhm),
+where the front end gives about 61.4 dBOhm. Both goals stand open in
+``signoff/pending``.
 
 Three high-pass corners stand in series: the front end's loop, the couplers
-and the stage's loop. At typical they are 85, 53 and 17 kHz, and at
-fast_cold 107, 73 and 24 kHz (``channel_fit`` testbench), which the
-``channel_ac`` testbench measures as one corner of 169 kHz at fast_cold
-against the 200 kHz row. A run of equal bits droops by 2 pi times their sum
-times its length, 1.6 % over PRBS31's 31 bits at fast_cold. Through the
-channel's model, 2^18 bits of PRBS31 move the eye's centre by at most
-11.7 mV (fast_cold) and close the eye from 241 to 226 mV there, with no
-decision error at any corner (`Baseline wander of the channel`_).
+and the stage's loop. At typical they are 85, 51 and 16 kHz (``channel_fit``
+testbench, commit c8c732b), and the ``channel_ac`` testbench measures them
+as one corner of at most 165.3 kHz, at fast_cold, against the 200 kHz row.
+A run of equal bits droops by 2 pi times their sum times its length, and
+2^18 bits of PRBS31 through the channel's model at every corner are in
+`Baseline wander of the channel`_. At fast_cold the three corners sum to
+199.0 kHz, a droop of 1.55 % over 31 bits, and the eye's centre moves by at
+most 6.8 mV with no decision error at any corner (``make wander`` on commit
+c8c732b).
 
 .. image:: plot_channel_transimpedance.png
 
-The eye at the sampler for 40 uA peak-to-peak on a 100 uA mean is 136 mV at
-slow_cold and up to 242 mV at fast_cold, against the 75 mV of channel_eye.
+The eye at the sampler for 40 uA peak-to-peak on a 100 uA mean is 108.9 mV
+at slow_hot, where the bcs passives give the lowest transimpedance, and
+131.3 to 150.1 mV at the other corners (commit c8c732b), against the 75 mV
+of channel_eye. With the gain locked, the eye no longer grows at the fast
+corners as it did on commit beabf2c (242 mV at fast_cold).
 At full extinction, 0 to 400 uA on a 200 uA mean, the transconductors clip
 and the couplers recentre the balanced data, with no decision error at any
 corner (channel_overload).
@@ -526,15 +614,18 @@ Corner      Process  VDDH (V)    Temp (C)  Resistors and MIM
 ==========  =======  ==========  ========  =================
 typical     tt       1.42        27        typical
 slow_cold   ss       1.35        0         wcs
-slow_hot    ss       1.35        100       wcs
+slow_hot    ss       1.35        100       bcs
 fast_cold   ff       1.35        0         bcs
 fast_hot    ff       1.50        100       bcs
 ==========  =======  ==========  ========  =================
 
-fast_cold sets the dropout, with the highest load at the lowest VDDH, and
-fast_hot the leakage and the power. ``make crossed`` runs every channel row
-outside CI at eight crossings of process, VDDH, temperature and passives
-besides these (``corners/crossed_channel.toml``), for ``doc/crossed.rst``.
+slow_hot takes bcs passives, where the front end's and the stage's rppd are
+lowest, so it gives the lowest transimpedance and asks the stage's rail for
+the highest VST. fast_cold sets the LDO's dropout, with the highest load at
+the lowest VDDH, and fast_hot the leakage and the power. ``make
+crossed-channel`` runs every channel row outside CI at eight crossings of
+process, VDDH, temperature and passives besides these
+(``corners/crossed_channel.toml``), for ``doc/crossed_channel.rst``.
 The rows and their figures are in
 `Channel rows`_, the power from VDDH beside the front end's own in `Channel
 power`_, and the drawn cells in `Channel cells`_.
@@ -544,13 +635,15 @@ Channel supply rejection
 
 The LDO's loop holds VDDH off VDD below its crossover, and above it the pass
 device's ro works against the decoupling and the front end's supply
-impedance. The gain from VDDH to VDD is at most -30.6 dB from 1 kHz to
-100 kHz (ldo_rejection, at most -30 dB) and rises to about -7.5 dB near
-10 MHz. The gain from VDDH to OUTP minus OUTN is the product of that, the
-front end's own supply gain and the gain stage's gain, and stays at or below
--21.4 dB from 1 kHz to 10 GHz at every corner, worst at fast_cold near
-60 MHz (channel_rejection, at most -20 dB), both at a 100 uA mean
-(``ldo_psrr`` testbench, see `Channel rejection by corner`_).
+impedance. The gain from VDDH to VDD is at most -32.7 dB from 1 kHz to
+100 kHz (ldo_rejection, at most -30 dB) and rises near 10 MHz. The gain
+from VDDH to OUTP minus OUTN is mostly the product of that, the front end's
+own supply gain and the gain stage's locked gain, because VST moves both
+halves of the stage alike, and stays at or below -26.0 dB from 1 kHz to
+10 GHz at every corner (channel_rejection, at most -20 dB), both at a
+100 uA mean (``ldo_psrr`` testbench on commit c8c732b, see `Channel
+rejection by corner`_). With the stage at 11.9 dB on VDD at fast_cold these
+were -30.6 dB and -21.4 dB on commit beabf2c.
 
 .. image:: plot_channel_supply.png
 
@@ -560,13 +653,15 @@ Enable and power-down
 The ``enable`` testbench starts with EN low, VDD at 0 and the pass gate at
 VDDH, and raises EN at 1 us with the front end at 0 and at 200 uA, and with
 the LDO alone and no load. VDD is within 0.50 % of its final value
-20 us after EN (slow_cold), never exceeds its final value, and the
-differential output is within 0.14 mV of zero from 100 us after EN
-at every corner (`Channel rows`_). The same testbench then ties EN to VDDH
-and ramps VDDH from 0 in 1 us and in 10 us, at 0 and 200 uA, with VREF and
-IBIAS present from the start. VDD peaks at its final value, at most
-1.151 V, in every one of these runs (`Power-up with EN tied high`_). With EN
-low the channel draws 1.98 uA from VDDH at fast_hot, with VDD at 0.23 mV.
+20 us after EN, never exceeds its final value, and the differential output
+is within 0.060 mV of zero from 100 us after EN at every corner
+(`Channel rows`_). The same testbench then ties EN to VDDH and ramps VDDH
+from 0 in 1 us and in 10 us, at 0 and 200 uA, with VREF and IBIAS present
+from the start, and last drops EN for 5 us with VDDH up. VDD peaks at its
+final value, at most 1.153 V, and VST at most 1.181 V, in every one
+of these runs (`Power-up with EN tied high`_). With EN low the channel
+draws 2.20 uA from VDDH at fast_hot, with VDD at 0.23 mV (commit
+c8c732b).
 
 .. image:: plot_channel_enable.png
 
@@ -576,20 +671,20 @@ Channel noise
 The ``channel_noise`` testbench runs ``.noise`` at a 200 uA mean through the
 channel and through the same front end on a noiseless supply set to the
 channel's VDD, at slow_hot, each referred to the input by its own
-transimpedance at 100 MHz. The channel's input noise is 0.998 times the
-front end's own, against the 1.1 that channel_noise allows: the LDO and the
-stage add noise, and the stage's roll-off above 2 GHz takes out about as
-much of the front end's own.
+transimpedance at 100 MHz. The channel's input noise is 0.992 times the
+front end's own (commit c8c732b), against the 1.1 that channel_noise
+allows: the LDO and the stage add noise, and the stage's roll-off above
+2 GHz takes out about as much of the front end's own.
 
 Channel sensitivity
 ~~~~~~~~~~~~~~~~~~~
 
 The ``channel_budget`` testbench runs the ``channel_noise``, ``channel_eye``
 and ``channel_offset`` decks at each corner into the error budget of the
-front end. The channel reaches -21.96 dBm OMA (fast_hot) to -22.80 dBm
-(slow_cold) at each corner's own offset, and -21.74 to -22.39 dBm at the
-largest offset of the 30 mismatch samples (1.00 mV), because the stage's
-loop holds the offset under 1 mV (`Channel sensitivity by corner`_).
+front end. The channel reaches -21.76 (slow_hot) to -22.98 (slow_cold) dBm OMA at each corner's own offset
+(commit c8c732b), with slow_hot's bcs passives the lowest, and the largest
+offset of the 30 mismatch samples stays under 1 mV, because the stage's
+loop holds it (`Channel sensitivity by corner`_).
 
 Channel layout and views
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -613,11 +708,19 @@ where its output pins are the channel's OUTP and OUTN. The front end's
 outputs reach the couplers on Metal2 between the supply filter units. The
 stage's offset loop sits above the LDO's amplifier, mirrored so that its
 sense and VDD pins face a bus of Metal4 lines that runs down over the front
-end's integrator capacitors to the stage. VDD reaches the stage on a
+end's integrator capacitors to the stage. VDD reaches the stage's loop on a
 TopMetal1 bar from the channel's VDD strip, and VSS from the rail of the
-front end's transconductor above it. The cell is still 242.8 um by
-298.96 um (72,590 um2), and every cell of ``signoff/channel.toml`` passes
-the kit's DRC and matches its schematic in LVS. The testbenches simulate the
+front end's transconductor above it. The stage's rail, its replicas and the
+reference string stand in a column right of the stage: the replicas on the
+transimpedance cell's rows, so that their VSS and VST rails continue the
+stage's, the rail mirrored above them with its VST column facing the stage,
+and the string on top. VST joins the stage's two supply rails over about
+7 um each on three metals. VDDH reaches the rail on TopMetal2, which no
+other cell uses, from the port's strip over the LDO row. The cell is
+316.5 um by 298.96 um (94,621 um2, the channel.area_um2 figure of
+``signoff run signoff/channel.toml`` on commit 3048311), and every cell of
+``signoff/channel.toml`` passes the kit's DRC and matches its schematic in
+LVS. The testbenches simulate the
 channel from Magic's extraction with its parallel fingers joined into one
 instance each (``make extracted``), which ``signoff/channel.toml`` names as
 the channel's own extraction, because ngspice's time grows with the number of
@@ -637,21 +740,27 @@ ldo_dc (1 + s/wz) / (1 + s/(q wl) + s^2/wl^2), through the front end's own
 high-pass fe_gain s/(s + wf) into the stage. A soft start of tau_start
 follows EN, and with EN low the outputs are at 0 V and no supply current
 flows. The ``channel_fit`` testbench fits the signal path at a corner from
-block runs of the front end and the stage on 1.15 V: the front end's pole
-pair and corner from its own outputs, the stage's gain and pole pair from
-the ratio of the channel's outputs to the front end's, the couplers' corner
-with the stage's loop held at its operating point, and the loop's corner
-from the closed stage. At typical the compiled model's bandwidth is within
-4.7 % of the extracted channel's (channel_model_agreement, at most 15 %, see
-`Channel model parameters`_). The parameters' defaults are the fit at
-typical. The LDO's part of the supply path was fitted by hand to the channel
-at typical before the gain stage, and fe_gain again with the stage to its
-rejection at 100 MHz. The ``channel_model`` testbench compares the model with
-the extracted channel there (see `Channel model against the extracted
-channel`_): the supply gain agrees within 9.3 dB from 1 MHz to 1 GHz,
-because the model leaves out how the heavier load reshapes the LDO's ripple
-near 10 MHz and above 1 GHz. It also leaves out the offset loops'
-transients at start-up and the dependence of the rejection on corner.
+block runs of the front end on 1.15 V and the stage on its own rail from
+VDDH: the front end's pole pair and corner from its own outputs, the stage's
+gain and pole pair from the ratio of the channel's outputs to the front
+end's, the couplers' corner with the stage's loop held at its operating
+point, and the loop's corner from the closed stage. At typical the compiled
+model's bandwidth is within 9.8 % of the extracted channel's
+(channel_model_agreement, at most 15 %, see `Channel model parameters`_).
+The parameters' defaults are the fit at typical on the extracted cells
+(``signoff run`` on commit 3048311). With the stage off VDD, the supply path
+was fitted again at typical to the extracted channel's gain from VDDH to
+OUTP minus OUTN in the ``channel_model`` testbench on commit 3048311, by a
+least-squares fit of ldo_f0, ldo_q, fe_gain and fe_fc from 0.1 MHz to
+3 GHz with ldo_dc and ldo_fz held, run outside the repository. The
+``channel_model`` testbench compares the model with the extracted channel
+at typical (see `Channel model against the extracted channel`_), and its
+row channel_model_rejection holds the supply gain within 6 dB from 1 MHz to
+1 GHz: 2.40 dB, against 9.3 dB before the stage had its rail. The model
+leaves out the rail's start-up, during which the outputs' common mode sits
+near 0.8 V for a few microseconds (the common-mode error of that
+testbench), the offset loops' transients at start-up and the dependence of
+the rejection on corner.
 
 .. include:: results.rst
 
@@ -660,3 +769,5 @@ transients at start-up and the dependence of the rejection on corner.
 .. include:: wander_channel.rst
 
 .. include:: crossed.rst
+
+.. include:: crossed_channel.rst

@@ -343,9 +343,10 @@ calculation (S2 to S4).
      - The stage's gain is locked to a ratio of rppd units by a replica loop
        on a rail of its own (S2, S3), and slow_hot takes bcs passives.
      - The rows gmzt_gain and gmzt_gain_mismatch with the channel's rows at
-       every corner of ``signoff/channel.toml``, and every channel row at the
-       crossings of ``corners/crossed_channel.toml`` in ``doc/crossed.rst``
-       (``make crossed``).
+       every corner of ``signoff/channel.toml`` (``.ci/run`` on commit
+       c8c732b), and every channel row at the crossings of
+       ``corners/crossed_channel.toml`` in ``doc/crossed_channel.rst``
+       (``make crossed-channel``).
    * - S2
      - A rail under VDD leaves the inverters' gates near threshold at the
        slow corner, so the stage would have to be 2 to 2.5 times wider, which
@@ -355,7 +356,8 @@ calculation (S2 to S4).
        a ceiling near 1.2 V, and the stage is widened from six and seven
        fingers to eight.
      - The rows gmzt_rail_dropout, gmzt_rail_peak, gmzt_rail_limit and
-       channel_bandwidth at every corner, and the same at the crossings.
+       channel_bandwidth at every corner (commit c8c732b), and the same at
+       the crossings.
    * - S3
      - A constant-gm bias holds only the NMOS transconductance. The PMOS
        share, the output resistance at each VST and the bias's own inversion
@@ -369,8 +371,8 @@ calculation (S2 to S4).
        is over its 3 % budget (``doc/failures.rst``), and the stage's gain over
        the samples is judged directly.
      - The rows gmzt_gain at every corner and gmzt_gain_mismatch over 30
-       samples at slow_cold, the ``gmzt_replica`` testbench, and the row
-       gmzt_rail_margin at every corner.
+       samples at slow_cold (6.82 to 7.82 dB), and the row gmzt_rail_margin
+       at every corner (commit c8c732b), and the ``gmzt_replica`` testbench.
    * - S4
      - Starting every configuration at once would change the build folder
        under a fault check's copy of the project, and one judged PRBS7 period
@@ -382,7 +384,9 @@ calculation (S2 to S4).
        one period and judges the next 127 bits.
      - Every log of ``make signoff`` ends with its wall and CPU minutes, and
        ``tests/test_prbs.py`` checks each PRBS7 testbench's stop time and
-       power window against the pattern.
+       power window against the pattern. ``.ci/run`` on a clean clone of
+       commit c8c732b took 24 min 10 s and 155 CPU minutes, against 31 min
+       57 s and 148 CPU minutes for commit beabf2c on the same machine.
 
 Planted faults
 --------------
@@ -443,7 +447,16 @@ project, with first lines that say it is a deliberate test bug.
        feedback.
      - The channel_offset row in the faults check of ``signoff run
        signoff/channel.toml`` (commit 32d0eb2), with 31.4 to 33.3 mV over the
-       five corners against 15 mV.
+       five corners against 15 mV, and 26.5 to 30.8 mV with the stage on
+       its rail (commit 3048311).
+   * - ``replica_rf_width`` in ``signoff/channel.toml``
+     - The replicas' feedback units are entered and drawn 1.5 um wide
+       instead of the stage's 2 um, so their RF is a third higher than twice
+       the stage's and LVS still matches. The rail balances them on the
+       string's ratio at a lower VST, where the stage itself gives far less.
+     - The gmzt_gain row in the faults check of ``signoff run
+       signoff/channel.toml`` (commit 3048311), with 3.67 to 3.91 dB over the
+       five corners against 6.75 dB.
 
 A slip that only the extracted bandwidth would see was tried first and
 dropped, because no realistic one is caught at every corner. IN drawn on

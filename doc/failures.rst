@@ -465,3 +465,13 @@ Channel bandwidth under its 1.5 GHz goal
    ceiling, where the gain fell to 7.16 dB and no longer followed the
    string (``channel_ac`` and ``gmzt_gain`` on a copy of the same commit).
    The 5.0 um units are kept and the goal stays open in ``signoff/pending``.
+
+Stage gain over mismatch at the crossings
+   The stage's gain over 30 samples holds 6.82 to 7.82 dB at slow_cold, but
+   at the crossings of ``make crossed-channel`` it spreads to 6.63 dB at ff,
+   0 C, 1.5 V, bcs (sample 21), and 5 of the 240 samples fall under the
+   6.75 dB bound (``doc/crossed_channel.rst``, commit c8c732b). The nominal
+   gain holds at every crossing. The string's 10/4 ratio centres the stage
+   near 7.35 dB rather than 7.5, and the replicas' offset spreads it by
+   about +-0.5 dB. A ratio nearer 2.55 and larger replicas are the fixes
+   not yet made, so the miss stands in ``signoff/pending``.

@@ -22,7 +22,7 @@ CONFIG = ROOT / "corners" / "crossed.toml"
 CHANNEL_CONFIG = ROOT / "corners" / "crossed_channel.toml"
 CHANNEL = ROOT / "signoff" / "channel.toml"
 SAMPLES = 30
-LOGS = ("run.log", "post.log")
+LOGS = ("run.log", "post.log", "command.log")
 
 # (bench, figure, log, heading, digits, least, most): a bound of None is not judged here
 SIGNAL = (

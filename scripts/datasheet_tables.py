@@ -490,7 +490,7 @@ def main():
             "two loop rows on the drawn cells joined by the schematic's wiring).\n",
             channel_performance(run),
             "Gain stage by corner\n--------------------\n",
-            "From the ``gmzt_gain`` (VST and the output common mode at a 200 uA mean), ``gmzt_rail_loop``,\n"
+            "From the ``gmzt_gain`` (VST and the output common mode at a 100 uA mean), ``gmzt_rail_loop``,\n"
             "``channel_ac``, ``gmzt_margin`` and ``channel_eye`` testbenches.\n",
             channel_stage(run),
             "Channel sensitivity by corner\n-----------------------------\n",

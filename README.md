@@ -97,44 +97,61 @@ keeps its own rows on a direct supply.
 | OUTP, OUTN | output | 100 fF to VSS each | differential output of the gain stage, at 0 V while EN is low |
 
 `signoff/channel.toml` judges the channel's own rows at its own corners,
-with VDDH standing for vdd: typical (tt, 27 C, 1.42 V), slow_cold and
-slow_hot (ss, 0 and 100 C, 1.35 V, wcs), fast_cold (ff, 0 C, 1.35 V, bcs,
-the dropout at the highest load) and fast_hot (ff, 100 C, 1.5 V, bcs, the
-leakage and the power). Every row and goal is met (`signoff run` on commit
-32d0eb2), on the channel extracted as one cell with its routes:
+with VDDH standing for vdd: typical (tt, 27 C, 1.42 V), slow_cold (ss,
+0 C, 1.35 V, wcs), slow_hot (ss, 100 C, 1.35 V, bcs, the lowest
+transimpedance and the highest rail), fast_cold (ff, 0 C, 1.35 V, bcs, the
+dropout at the highest load) and fast_hot (ff, 100 C, 1.5 V, bcs, the
+leakage and the power). Every row is met, on the channel extracted as one
+cell with its routes (`signoff run` through `.ci/run` on a clean clone of
+commit c8c732b), and the run ends in SIGNOFF OPEN, because the goals of
+70 dBOhm and 1.5 GHz stand open in `signoff/pending`:
 
 | Row | Limit | Worst figure | Corner |
 |---|---|---|---|
-| transimpedance at 100 MHz, 0 to 200 uA | at least 67 dBOhm (goal 70) | 70.79 dBOhm | slow_cold |
-| bandwidth | at least 1.4 GHz (goal 1.5) | 1.566 GHz | slow_cold |
-| high-pass corner, all three together | at most 200 kHz | 169.3 kHz | fast_cold |
-| eye, 40 uA peak-to-peak | at least 75 mV | 136.3 mV | slow_cold |
+| transimpedance at 100 MHz, 0 to 200 uA | at least 67 dBOhm (goal 70, open) | 68.76 dBOhm | slow_hot |
+| bandwidth | at least 1.4 GHz (goal 1.5, open) | 1.476 GHz | slow_cold |
+| high-pass corner, all three together | at most 200 kHz | 165.3 kHz | fast_cold |
+| eye, 40 uA peak-to-peak | at least 75 mV | 108.9 mV | slow_hot |
 | function | 0 errors | 0 | every corner |
 | errors at full extinction, 0 to 400 uA | 0 errors | 0 | every corner |
 | output offset, 0 to 200 uA | at most 15 mV | 0.052 mV | fast_hot |
-| the same over 30 mismatch samples | at most 15 mV (goal 5) | 1.00 mV | slow_cold |
+| the same over 30 mismatch samples | at most 15 mV (goal 5) | 0.92 mV | slow_cold |
 | gain stage loop phase margin | at least 60 deg | 90.2 deg | slow_cold |
-| power from VDDH | at most 9 mW at typical | 7.48 mW | typical |
-| gain stage power at 1.15 V | at most 3 mW at typical | 2.09 mW | typical |
-| model bandwidth against the channel | at most 15 % at typical | 4.68 % | typical |
-| sensitivity, stretch | at most -18 dBm | -21.96 dBm | fast_hot |
-| input noise over the front end's own at the same VDD | at most 1.1 | 0.998 | slow_hot |
-| VDD with the channel as the load, 0 to 200 uA | 1.115 to 1.185 V | 1.1414 to 1.1510 V | fast_hot, slow_cold |
-| the same over 30 mismatch samples | 1.115 to 1.185 V | 1.1462 to 1.1594 V | slow_cold |
-| LDO phase margin, 0 to 200 uA | at least 60 deg | 81.5 deg | slow_cold |
-| VDDH to VDD, 1 to 100 kHz | at most -30 dB | -30.6 dB | fast_cold |
-| VDDH to OUTP minus OUTN, 1 kHz to 10 GHz | at most -20 dB | -21.4 dB | fast_cold |
+| stage gain at 100 MHz | 6.75 to 8.25 dB | 7.27 to 7.41 dB | fast_cold, fast_hot |
+| the same over 30 mismatch samples | 6.75 to 8.25 dB | 6.82 to 7.82 dB | slow_cold |
+| stage rail phase margin | at least 60 deg | 74.2 deg | fast_cold |
+| VST peak in the enable runs | at most 1.26 V | 1.181 V | slow_hot |
+| VST peak with the rail's loop at its limit | at most 1.26 V | 1.222 V | slow_hot |
+| VDDH minus VST | at least 150 mV | 214 mV | slow_hot |
+| power from VDDH | at most 9 mW at typical | 7.35 mW | typical |
+| stage, replicas, rail and string from VDDH | at most 3 mW at typical | 2.39 mW | typical |
+| model bandwidth against the channel | at most 15 % at typical | 9.80 % | typical |
+| model supply gain against the channel, 1 MHz to 1 GHz | at most 6 dB at typical | 2.40 dB | typical |
+| sensitivity, stretch | at most -18 dBm | -21.76 dBm | slow_hot |
+| input noise over the front end's own at the same VDD | at most 1.1 | 0.992 | slow_hot |
+| VDD with the channel as the load, 0 to 200 uA | 1.115 to 1.185 V | 1.1453 to 1.1524 V | fast_hot, slow_hot |
+| the same over 30 mismatch samples | 1.115 to 1.185 V | 1.1492 to 1.1562 V | slow_cold |
+| LDO phase margin, 0 to 200 uA | at least 60 deg | 73.7 deg | slow_cold |
+| VDDH to VDD, 1 to 100 kHz | at most -30 dB | -32.7 dB | slow_hot |
+| VDDH to OUTP minus OUTN, 1 kHz to 10 GHz | at most -20 dB | -26.0 dB | fast_hot |
 | VDD 20 us after EN rises, from its final value | at most 1 % | 0.50 % | slow_cold |
-| VDD peak after EN rises, and with EN tied to VDDH on 1 us and 10 us ramps | at most 1.32 V | 1.151 V | slow_cold |
-| output offset from 100 us after EN rises or VDDH ramps | at most 15 mV | 0.14 mV | slow_hot |
+| VDD peak after EN rises, with EN tied to VDDH on 1 us and 10 us ramps, and on an EN toggle | at most 1.32 V | 1.153 V | slow_cold |
+| output offset from 100 us after EN rises or VDDH ramps | at most 15 mV | 0.060 mV | slow_cold |
 | LDO quiescent current | at most 100 uA | 50.3 uA | fast_hot |
-| VDDH current with EN low | at most 5 uA | 1.98 uA | fast_hot |
+| VDDH current with EN low | at most 5 uA | 2.20 uA | fast_hot |
 | VDD with EN low | at most 50 mV | 0.23 mV | fast_hot |
+
+The stage's VST runs from 0.893 V (fast_hot) to 1.136 V (slow_hot), and the
+output common mode follows it from 0.40 to 0.51 V (`gmzt_gain` testbench in
+the same run).
 
 The planted fault `ldo_inputs_swapped` (the gates of the amplifier's input
 pair exchanged in the schematic and the drawn cell) fails vdd_regulated, and
 `stage_sense_swapped` (the stage loop's sense lines exchanged at the top
-level, entered and drawn alike) fails channel_offset with 31.4 to 33.3 mV.
+level, entered and drawn alike) fails channel_offset with 26.5 to 30.8 mV,
+and `replica_rf_width` (the replicas' feedback units entered and drawn
+1.5 um wide instead of 2 um) fails gmzt_gain with 3.67 to 3.91 dB (faults
+check of `signoff run signoff/channel.toml` on commit 3048311).
 
 The channel and the front end are simulated from Magic's extraction with
 their parallel fingers joined into one instance each (`make extracted`,
@@ -150,9 +167,11 @@ are in `doc/datasheet.rst` and `doc/results.rst`.
 
 Every row of the specification is met at every corner on the drawn front
 end, extracted as one cell with its top-level routes, and every configuration
-in `signoff/` ends in SIGNOFF PASS (`signoff run` on commit 32d0eb2, which
-gave the front end the same figures as commit 80ffd83 before the gain stage,
-and as commit 47d5b34 before the channel but for the mismatch samples
+in `signoff/` ends in SIGNOFF PASS but the channel's, which ends in SIGNOFF
+OPEN on its two open goals (`.ci/run` on a clean clone of commit c8c732b,
+which gave the front end the same worst figures as commit 32d0eb2, with one
+judged PRBS7 period instead of two, and as commit 80ffd83 before the gain
+stage, and as commit 47d5b34 before the channel but for the mismatch samples
 below). Besides
 the four locked corners, `signoff/frontend.toml` runs the crossing
 ss_0c_1v08_bcs (slow transistors at 1.08 V and 0 C with fast poly and MIM),
@@ -200,15 +219,20 @@ cells are in `doc/results.rst`, written by `scripts/datasheet_tables.py`
 from the same runs and from the `input_range` testbench on the same commit,
 and `doc/datasheet.rst` describes them.
 
-`make crossed` runs the block testbenches outside CI at 21 more crossings of
-process, supply, temperature and passives (`corners/crossed.toml`), and
-`doc/crossed.rst` records what it gave, misses included. On commit b379990
-every row of the specification held at all 25 corners, and the only figures
-past their bound are the sink-gate margins listed below. It also runs the
-testbench of every row of `signoff/channel.toml` at the eight crossings that
-the channel's five corners leave out (`corners/crossed_channel.toml`, which
-includes the channel's configuration for its testbenches and rows). That part
-has not been run in full yet, so `doc/crossed.rst` holds no channel figures.
+`make crossed-frontend` runs the block testbenches outside CI at 21 more
+crossings of process, supply, temperature and passives
+(`corners/crossed.toml`), and `doc/crossed.rst` records what it gave, misses
+included. On commit b379990 every row of the specification held at all 25
+corners, and the only figures past their bound are the sink-gate margins
+listed below. `make crossed-channel` runs the testbench of every row of
+`signoff/channel.toml` at the eight crossings that the channel's five
+corners leave out (`corners/crossed_channel.toml`, which includes the
+channel's configuration for its testbenches and rows), into
+`doc/crossed_channel.rst`. On commit c8c732b every channel row held at all
+eight crossings, the 67 dBOhm transimpedance with 68.90 dBOhm at ss, 0 C,
+1.35 V, bcs among them, except the stage's gain over 30 mismatch samples,
+which fell to 6.63 to 6.75 dB at four crossings against 6.75 dB (5 of 240
+samples). That miss stands in `signoff/pending`.
 
 The planted faults are caught: `rf_width` (the TIA feedback resistor entered
 and drawn at half width) fails the bandwidth row and moves the model's Zt0,
@@ -309,7 +333,7 @@ export PATH=$PWD/build/venv/bin:$PATH
 | `make layout-png` | regenerates the layout pictures `doc/layout_CELL.png` |
 | `make model` | compiles `model/frontend.va` and `model/channel.va` into `build/model/` with OpenVAF |
 | `make wander` | 2^18 bits of PRBS31 through the front end's model and through the channel's at every corner, written to `doc/wander.rst` and `doc/wander_channel.rst` |
-| `make crossed` | the block testbenches at the 25 corners of `corners/crossed.toml`, the offset with 30 mismatch seeds, and the testbenches of every channel row at the 8 crossings of `corners/crossed_channel.toml`, written to `doc/crossed.rst` (outside CI, the front end's part about 35 minutes on 8 cores) |
+| `make crossed` | `make crossed-frontend`, the block testbenches at the 25 corners of `corners/crossed.toml` with the offset on 30 mismatch seeds, written to `doc/crossed.rst` (about 35 minutes on 8 cores), and `make crossed-channel`, the testbenches of every channel row at the 8 crossings of `corners/crossed_channel.toml`, written to `doc/crossed_channel.rst` (all outside CI) |
 | `make plots` | the datasheet's curves `doc/plot_*.png`, from the run folders of `signoff run signoff/frontend.toml`, `signoff run signoff/channel.toml` and `make supply-before` |
 | `make supply-before` | the `psrr` testbench at every corner on commit 4f9b032, before the local supplies, in `build/before` (for the supply plot) |
 | `make pattern` | regenerates the PRBS7 source `benches/prbs7_data.inc` |
@@ -317,14 +341,18 @@ export PATH=$PWD/build/venv/bin:$PATH
 `python3 scripts/datasheet_tables.py --commit HASH` writes `doc/results.rst`
 from the run folders of `signoff run` on every configuration, of the
 `input_range` testbench at every corner
-(`signoff sim signoff/frontend.toml input_range --samples 0`) and of the
-`channel_model` testbench
-(`signoff sim signoff/channel.toml channel_model --corner typical --samples 0`).
+(`signoff sim signoff/frontend.toml input_range --samples 0`), and the
+channel's `channel_model` testbench now runs in `signoff run` for its row.
 A channel testbench runs alone with `signoff sim signoff/channel.toml BENCH`.
 
 `make test` is the test command that CI runs. The last line of `signoff run`
 is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-every failing item is on the pending list.
+every failing item is on the pending list. `.ci/run` on a clean clone of
+commit c8c732b, with an empty HOME, took 24 min 10 s of wall time and
+155 CPU minutes on an 8-core machine, where commit beabf2c took 31 min 57 s
+and 148 CPU minutes. The channel's run is the longest (20.2 min on six
+cores, 111 CPU minutes), and the other configurations pass one after another
+through the other two cores in about 21 minutes.
 
 ## Testbenches
 
@@ -397,5 +425,5 @@ another offset.
 - `doc/design_review.rst`: the findings of the design review (B2 to B5, P1, G1 and G3 for the channel) and what covers each, and the planted faults.
 - `doc/failures.rst`: design failures met while sizing, with cause and fix.
 - `doc/sink_range.rst`: sink gate voltage against the OTA output range at the four locked corners.
-- `doc/crossed.rst`: the block testbenches at the crossed corners, with the sink margins there, and the channel's rows at its crossings, written by `scripts/crossed_table.py` through `make crossed`.
+- `doc/crossed.rst`: the block testbenches at the crossed corners, with the sink margins there, and `doc/crossed_channel.rst`: the channel's rows at its crossings, both written by `scripts/crossed_table.py` through `make crossed`.
 - `doc/layout_CELL.png`: the drawn cells and the top cell, written by `scripts/layout_png.py` through `make layout-png`.
