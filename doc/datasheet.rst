@@ -527,11 +527,12 @@ The figures are from ``signoff run signoff/channel.toml`` on commit
 c8c732b, on the extracted channel, and VST, the output common mode and the
 rail's crossover at each corner are in `Gain stage by corner`_. The output
 common mode follows VST, from 0.40 V at fast_hot to 0.51 V at slow_hot,
-for the sampler's input range. The replicas' offset over 30 samples reaches
-7.3 % of the taps' difference at quarter scale and is over its 3 % budget
-at half scale too, so the stage's gain over the samples is judged by its
-own row instead (``doc/failures.rst``). The bandwidth at slow_cold falls from
-1.566 GHz with the stage at 6.6 dB on 1.15 V to 1.476 GHz with it locked near
+for the sampler's input range. The replicas' offset over 30 samples reached
+7.3 % of the taps' difference at quarter scale against a 3 % budget. At half
+scale it was not run again, and by area it comes to about 5 %, so the
+stage's gain over the samples is judged by its own row instead
+(``doc/failures.rst``). The bandwidth at slow_cold falls from
+1.566 GHz with the stage at 6.6 dB on 1.15 V (commit beabf2c) to 1.476 GHz with it locked near
 7.4 dB, which meets the 1.4 GHz row and misses the 1.5 GHz goal, and the
 70 dBOhm goal is out of reach at slow_hot with bcs passives (68.76 dBOhm),
 where the front end gives about 61.4 dBOhm. Both goals stand open in

@@ -368,8 +368,9 @@ calculation (S2 to S4).
        replicas of one side of the stage take VM +- dV/2 from an rppd string
        and the amplifier drives VST until their output difference equals the
        string's outer taps, 10/4 of dV. The replicas' offset over 30 samples
-       is over its 3 % budget (``doc/failures.rst``), and the stage's gain over
-       the samples is judged directly.
+       was 7.3 % at quarter scale and comes to about 5 % by area at half
+       scale (not run), over its 3 % budget (``doc/failures.rst``), so the
+       stage's gain over the samples is judged directly.
      - The rows gmzt_gain at every corner and gmzt_gain_mismatch over 30
        samples at slow_cold (6.82 to 7.82 dB), and the row gmzt_rail_margin
        at every corner (commit c8c732b), and the ``gmzt_replica`` testbench.

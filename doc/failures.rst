@@ -421,22 +421,27 @@ Replicas' offset against a 60 mV string
    difference that it reaches now. The string carries 8 uA (dV of 114 to
    132 mV over the channel's corners). At 180 and 240 mV the replicas'
    chord no longer follows the stage's small-signal gain at fast_hot
-   (0.18 and then -0.55 dB of tracking), so about 120 mV is the top.
+   (0.18 and then -0.55 dB of tracking), so about 120 mV is the top
+   (``gmzt_replica`` testbench runs while sizing, before commit 826be4d).
 
 Reference mirrors in 2 um fingers
    With 2 um mirror fingers the string's current followed the corners
    differently from the IBIAS diode's 1 um fingers, and dV ran from 116 to
-   149 mV. The mirrors are drawn in 1 um fingers like the diode.
+   149 mV (``gmzt_replica`` testbench runs while sizing). The mirrors are
+   drawn in 1 um fingers like the diode (commit 826be4d).
 
 Quarter-scale replicas spread the gain over mismatch
    Replicas a quarter of one side of the stage (two fingers each) left the
    stage's gain at 6.78 to 8.08 dB over 30 samples at slow_cold against the
    6.75 to 8.25 dB row, with one sample 0.03 dB inside it (``gmzt_gain``
-   testbench, schematic). Their offset reached 7.3 % of the taps'
-   difference against a 3 % budget, set by the 0.13 um PMOS at that area.
-   Half-scale replicas (four fingers each, twice the stage's RF) give 7.07
-   to 8.03 dB for 0.4 mW more. The replicas' offset budget of 3 % is still
-   not met and would need about five times the quarter-scale area.
+   testbench on the schematic of the parent of commit 5fcacc0). Their
+   offset reached 7.3 % of the taps' difference against a 3 % budget, set by
+   the 0.13 um PMOS at that area (``gmzt_replica`` testbench, commit
+   826be4d). Half-scale replicas (four fingers each, twice the stage's RF)
+   give 7.07 to 8.03 dB on the schematic and 6.82 to 7.82 dB extracted
+   (commit c8c732b) for 0.4 mW more. Their own offset was not run again. By area
+   it comes to about 5 %, still over the 3 % budget, which would need about
+   five times the quarter-scale area.
 
 Rail ceiling on a threshold of its own
    The first ceiling took its threshold from a separate mirror of IBIAS, so
@@ -444,7 +449,8 @@ Rail ceiling on a threshold of its own
    comes from the ceiling pair's own tail, mirrored against the sensing
    side, for 6.7 mV. Mirroring the excess sixteen times into the
    amplifier's pull-up left the ceiling's own loop 20 deg of margin at ss,
-   0 C, bcs. Eight times gives 78 to 97 deg.
+   0 C, bcs. Eight times gives 78 to 97 deg (schematic runs while sizing,
+   not kept; the cell as drawn is that of commit 3cb0c43).
 
 Rail loop read at one sensing input
    Broken at the amplifier's SENSEHI input alone, the rail's loop read 87 to
@@ -452,7 +458,8 @@ Rail loop read at one sensing input
    mode, which the amplifier rejects only against SENSEHI. A break at the
    pass gate gave 76.5 deg where the single break read about 90. The
    ``gmzt_rail_loop`` testbench breaks both sensing inputs in antiphase and
-   agrees with the gate's figure.
+   agrees with the gate's figure (schematic runs at typical while sizing,
+   not kept).
 
 Channel bandwidth under its 1.5 GHz goal
    With the stage widened to eight fingers and its gain locked near 7.4 dB,
