@@ -387,7 +387,8 @@ calculation (S2 to S4).
        ``tests/test_prbs.py`` checks each PRBS7 testbench's stop time and
        power window against the pattern. ``.ci/run`` on a clean clone of
        commit c8c732b took 24 min 10 s and 155 CPU minutes, against 31 min
-       57 s and 148 CPU minutes for commit beabf2c on the same machine.
+       57 s and 148 CPU minutes for commit beabf2c on the same machine, and
+       a second run on commit 2ff4e43 took 29 min 52 s and 193 CPU minutes.
 
 Planted faults
 --------------

@@ -352,7 +352,11 @@ commit c8c732b, with an empty HOME, took 24 min 10 s of wall time and
 155 CPU minutes on an 8-core machine, where commit beabf2c took 31 min 57 s
 and 148 CPU minutes. The channel's run is the longest (20.2 min on six
 cores, 111 CPU minutes), and the other configurations pass one after another
-through the other two cores in about 21 minutes.
+through the other two cores in about 21 minutes. A second clean-clone run,
+on commit 2ff4e43, which changed only documents and result tables, took
+29 min 52 s and 193 CPU minutes on the same machine, so the machine's own
+speed moved by about a quarter between the two runs, and beabf2c was not run
+again beside them.
 
 ## Testbenches
 
