@@ -13,9 +13,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from datasheet_tables import CHANNEL_ROWS, TableError, figures, need, table  # noqa: E402
+from datasheet_tables import CHANNEL_ROWS, TableError, figures, need, numbers_under, table  # noqa: E402
 
-from kimtia import config, spice  # noqa: E402
+from kimtia import config  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "corners" / "crossed.toml"
@@ -86,23 +86,10 @@ def channel_benches(rows):
 
 def printed(folder, name, where):
     """Every value printed under the name in a run folder's logs."""
-    found = []
-    for log in LOGS:
-        path = folder / log
-        if path.is_file():
-            found += [float(match.group(2)) for match in map(spice.FIGURE.match, path.read_text(errors="replace").splitlines())
-                      if match and match.group(1) == name and _number(match.group(2))]
+    found = [number for log in LOGS if (folder / log).is_file() for number in numbers_under(folder / log, name)]
     if not found or not all(math.isfinite(number) for number in found):
         raise TableError(f"{where}: no figure {name} in {folder}")
     return found
-
-
-def _number(text):
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return True
 
 
 def channel_values(run, row, corner):

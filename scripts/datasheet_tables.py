@@ -312,12 +312,23 @@ def channel_supply(run):
                   "VDDH to OUTP - OUTN, highest (dB)", "ldo phase margin (deg)"], rows)
 
 
+def numbers_under(path, name):
+    """The numbers printed under one name in a log, in order; a value that is no number fails."""
+    found = []
+    for match in map(spice.FIGURE.match, path.read_text(errors="replace").splitlines()):
+        if match and match.group(1) == name:
+            try:
+                found.append(float(match.group(2)))
+            except ValueError as error:
+                raise TableError(f"{path}: {name} is not a number: {match.group(2)}") from error
+    return found
+
+
 def every_value(path, name):
     """Every value printed under one name in a testbench's log."""
     if not path.is_file():
         raise TableError(f"no {path}")
-    found = [float(match.group(2)) for match in map(spice.FIGURE.match, path.read_text(errors="replace").splitlines())
-             if match and match.group(1) == name]
+    found = numbers_under(path, name)
     if not found or not all(math.isfinite(value) for value in found):
         raise TableError(f"{path}: no finite figure {name}")
     return found
