@@ -49,6 +49,11 @@ CAP_HIGH = 13.4
 LOCAL_Y = (14.0, 17.0)
 CAP_LEFT = WIDTH - 3.35 - CAP
 CAP_BOTTOM = 1.8
+# the PCell's Metal5 plate reaches 0.6 um past the MIM on every side, and rule M5.f
+# wants 0.6 um beside a plate wider than 10 um, so the MIMs stand 1.8 um apart
+PLATE = 0.6
+PLATE_SPACE = 0.6
+CAP_UPPER = CAP_BOTTOM + CAP_LOW + 2 * PLATE + PLATE_SPACE
 RES_Y = CAP_BOTTOM + CAP + 2.8
 FOLD = 1.5
 
@@ -72,9 +77,9 @@ rect(METAL2, 0, wire_y - 0.5, 1.0, wire_y + 0.5)
 # one's out to both side edges for the local supply, top plates joined on the right
 place("cmim", {"w": f"{CAP}u", "l": f"{CAP_LOW}u"}, CAP_LEFT, CAP_BOTTOM)
 stack("Metal5", CAP_LEFT + 2.0, RAIL - 0.05)
-place("cmim", {"w": f"{CAP}u", "l": f"{CAP_HIGH}u"}, CAP_LEFT, CAP_BOTTOM + CAP - CAP_HIGH)
+place("cmim", {"w": f"{CAP}u", "l": f"{CAP_HIGH}u"}, CAP_LEFT, CAP_UPPER)
 rect(METAL5, 0, LOCAL_Y[0], WIDTH, LOCAL_Y[1])
-rect(TOPMETAL1, CAP_LEFT + CAP - 6.0, CAP_BOTTOM + CAP_LOW - 1.0, CAP_LEFT + CAP - 2.0, CAP_BOTTOM + CAP - CAP_HIGH + 1.0)
+rect(TOPMETAL1, CAP_LEFT + CAP - 6.0, CAP_BOTTOM + CAP_LOW - 1.0, CAP_LEFT + CAP - 2.0, CAP_UPPER + 1.0)
 
 # the lower half's far end reaches the top plate on the left, out leaves on the right
 left_x = CAP_LEFT - 2.0
