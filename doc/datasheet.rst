@@ -303,10 +303,9 @@ as ``signoff run`` runs it, reports rules M1.f and Mn.f (0.6 um beside a
 line wider than 10 um over a run of more than 10 um) only where the other
 line is narrower than 10 um, not between two such wide lines. The Metal5
 plates of the low-pass cell's two capacitors, both wider than 10 um, stand
-0.6 um apart. A KLayout check of
-M1.f and Mn.f between separate shapes on Metal1 to Metal5, run outside CI on
-every drawn cell, the front end and the channel of commit 14c371d, found no
-space under 0.6 um.
+0.6 um apart. A KLayout check of M1.f and Mn.f between separate shapes on
+Metal1 to Metal5, run outside CI on every drawn cell, the front end and the
+channel of commit 14c371d, found no space under 0.6 um.
 
 Views
 -----

@@ -265,6 +265,16 @@ Split low-pass capacitors outside the cell outline
    the resistor is 54 um instead of 52 um long, so the averaging pole moves
    up by about 2 %.
 
+Low-pass capacitor plates under the wide-line space
+   The capacitor PCell draws its Metal5 bottom plate 0.6 um past the MIM on
+   every side. With the two stacked capacitors 1.45 um apart, their plates,
+   both wider than 10 um, stood 0.25 um apart over 25 um, where rule M5.f
+   asks for 0.6 um, in lowpass and in the front end and the channel that
+   place it. The kit's deck as ``signoff run`` runs it does not check two
+   wide lines against each other, so its drc passed. The upper capacitor
+   now stands 1.8 um above the lower one, with the outline and the ports
+   unchanged.
+
 LDO amplifier output left on a stray net
    The first schematic of ``ldo_amp`` named the drain of the VREFF-side input
    device after the mirror's output device but not after the OUT port, so
